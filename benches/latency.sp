@@ -1,0 +1,31 @@
+Latency: photon exactly on a clock edge, the longest interval
+.include ../analog/onarampstretch.spice
+.include stimulus.inc
+
+* The clock source crosses half supply at 45.025 ns. A photon on that edge is
+* missed by it (capture offset above zero), so the charge runs 8 ns plus s.
+.param photon_time=45.025n rise=50p
+Vphoton photon_source 0 pwl(0 0 {photon_time-rise/2} 0 {photon_time+rise/2} {vdd} {photon_time+1n} {vdd} {photon_time+1n+rise} 0)
+Rphoton photon_source photon_drive 50
+Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
+
+.control
+save v(photon) v(valid) v(ovf) v(vdda)
+tran 10p 420n 0 100p
+meas tran supply find v(vdda) at=30n
+let half = supply/2
+let photon_at = -1
+let valid_at = -1
+meas tran photon_at when v(photon)=$&half rise=1
+meas tran valid_at when v(valid)=$&half rise=1
+meas tran overflow find v(ovf) at=$&valid_at
+if valid_at < photon_at
+  echo "error: no valid code after the photon"
+else
+  let latency = (valid_at - photon_at)*1e9
+  let flag = overflow gt half
+  echo "valid_ns = $&latency"
+  echo "overflow = $&flag"
+end
+.endc
+.end

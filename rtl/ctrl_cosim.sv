@@ -1,0 +1,30 @@
+// d_cosim wrapper: one input and one output vector, in the bit order of analog/ctrl.spice
+`timescale 1ps / 1ps
+
+module ctrl_cosim (
+    input  wire [6:0]  inputs,
+    output wire [11:0] outputs
+);
+
+  logic       arm, valid, busy, ovf, tdo;
+  logic [6:0] code;
+
+  ctrl controller (
+      .clk   (inputs[0]),
+      .rst_n (inputs[1]),
+      .start (inputs[2]),
+      .stop  (inputs[3]),
+      .cmp   (inputs[4]),
+      .test  (inputs[5]),
+      .tstart(inputs[6]),
+      .arm   (arm),
+      .code  (code),
+      .valid (valid),
+      .busy  (busy),
+      .ovf   (ovf),
+      .tdo   (tdo)
+  );
+
+  assign outputs = {tdo, ovf, busy, valid, code, arm};
+
+endmodule
