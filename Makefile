@@ -6,7 +6,7 @@ CONFIG := signoff/onarampstretch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all rtl typ corners tables test pytest signoff clean
+.PHONY: all rtl logic typ corners tables test pytest signoff clean
 
 all: rtl
 
@@ -15,6 +15,13 @@ rtl: build/rtl/ctrl.vvp
 build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+logic: build/rtl/ctrl_tb.vvp
+	vvp -n $<
 
 benches/power_photons.inc: onarampstretch/photons.py
 	$(PYTHON) -m onarampstretch.photons > $@

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification,
+the plan and the locked limits, and who worked concrete cases through it. The
+table keeps each fault they could show, what the plan now does about it, and the
+run or test that covers it. Later cases found by reading the plan are added at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The start flip-flop took D from the arm signal, so a second photon during a
+       conversion clocked in a 0. One 100 ns into RUNDOWN closed the reset switch
+       and gave a code near 26 instead of 50 (or OVF), and one 2 ns into CHARGE cut
+       the charge short. At 1 MS/s this hit about a quarter of all conversions.
+     - high
+     - D is tied high through a tie cell. The controller holds every gate
+       flip-flop in clear from RESET until it re-arms, and RST and RUN come from
+       the gate flip-flops alone.
+     - channel bench, the two 6.0 ns repeats with a second photon
+       (repeat_error_codes); the logic bench is not built yet
+   * - 2
+     - The capture offset s is zero in RTL but 0.35 to 0.55 ns in kit cells, so
+       the 4.2 ns photon was stopped by the third edge (code 66, no longer rising)
+       and a photon 0.55 ns before an edge charged for 8.55 ns and came valid late.
+       A zero-delay controller in d_cosim hid it.
+     - high
+     - The interval gate is kit cells at transistor level in every bench. FF1 is
+       clocked through a replica of the photon path, which holds s within 0 to
+       0.15 ns, and swing, latency and count are budgeted to 8.15 ns.
+     - gate bench (capture_offset_ns), channel bench (measured interval of every
+       conversion), latency bench (photon on an edge)
+   * - 3
+     - The standard pMOS threshold put VGK at 0.03 to 0.27 V at ss_cold, below the
+       folded amplifier's output range, and left 0.1 V for the comparator's tail.
+     - high
+     - MPK, MPKD and the comparator pair are pfet_01v8_lvt.
+     - loop bench (phase_margin_deg, vgk_v)
+   * - 4
+     - An idle cascode with its source clamped to its gate conducts once CAP
+       becomes its source, so MPK leaked 0.4 to 0.9 uA out of CAP at 1.71 V, 85 C
+       and T = 8 ns (up to 1.4 LSB). No corner paired the lowest supply with the
+       largest swing.
+     - high
+     - The CAP-branch cascodes are gate-switched, with the gate clamped to its rail
+       while idle and the switch node clamped to the dump branch. The slow corners
+       pair 1.71 V with the low MIM, at 0 C and at 85 C.
+     - mirror bench (leak_na at 0.45 and 1.13 V), all rows at ss_hot
+   * - 5
+     - Each CHARGE start kicks VGK with the cascode's gate charge, and a 3 to 5 ns
+       settling bowed Q(T) by 0.2 to 0.4 LSB at ss_cold.
+     - medium
+     - VGK and VBNC are decoupled to their rails, and each kick must settle well
+       before 4 ns.
+     - charge bench (charge_residual_fc, at most 1 fC)
+   * - 6
+     - Calibration photons stepped 0 to 93.75 ps after each delay made each mean
+       0.375 LSB off its delay, and an ideal converter reached 1.07 LSB.
+     - medium
+     - The four photons are centred on each delay (-46.9, -15.6, +15.6, +46.9 ps).
+     - tests/test_measure.py. The plan's claim of at most 0.66 LSB over gain
+       within 10 % and every phase is 0.015 LSB short: a gain of 1.08 and a phase
+       of 0.66 give 0.675 LSB. The test stays in as a listed miss.
+   * - 7
+     - The model's agreement row needs transistor codes, and rerunning the whole
+       channel in the model bench doubled the longest run.
+     - medium
+     - The model bench reruns only the five intervals, and each bench has a CPU
+       budget on one thread.
+     - CPU times in the README (the model is not built yet)
+   * - 8
+     - The drawn core's DRC and LVS were thought unjudgeable with only a models
+       configuration locked.
+     - none
+     - Not a fault. The core gets its own configuration of kind analog once it is
+       drawn.
+     - signoff/core.toml, not written yet (layout is not built)
+   * - 9
+     - The capture offset is measured on the gate's cells alone, but the flow adds
+       a clock tree and port buffers ahead of FF1 and FF2 with no equal delay on
+       PHOTON. A 0.30 ns tree turns s = 0.07 ns into -0.23 ns, so a photon 0.1 ns
+       after an edge is stopped one period early (T = 3.9 ns, not 7.9 ns), and no
+       slack or routing check sees it.
+     - high
+     - The gate row must be judged on the routed gate (clock tree, port buffers
+       and extracted wires) from the CLK and PHOTON pins, with the replica matched
+       to those paths and the same 0 to 0.15 ns limits.
+     - not built yet: the flow does not exist, so the row is on signoff/pending
