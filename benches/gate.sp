@@ -1,0 +1,112 @@
+* gate: capture offset of the interval gate and its CHG widths either side of the boundary
+
+.include ../analog/gate.spice
+
+vsupply vddd 0 {vdd}
+
+* Stimuli through kit buffers, CLK rising at 2, 6, 10 and 14 ns. PHOTON and CLK get the
+* same driver so that the bench adds no skew of its own to the capture offset.
+vclk clk_source 0 pulse(0 {vdd} 1.97n 60p 60p 1.94n 4n)
+vphoton photon_source 0 pulse(0 {vdd} 5.97n 60p 60p 1n 100n)
+varm arm_source 0 pwl(0 0 1n 0 1.06n {vdd})
+xclk_driver clk_source 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+xphoton_driver photon_source 0 0 vddd vddd photon sky130_fd_sc_hd__buf_2
+xarm_driver arm_source 0 0 vddd vddd arm sky130_fd_sc_hd__buf_1
+
+xdut vddd 0 photon clk arm chg run rst start stop gate
+
+* analog switch drivers, two inverter inputs and 10 fF of wire each
+xchg_load1 chg 0 0 vddd vddd chg_load1 sky130_fd_sc_hd__inv_1
+xchg_load2 chg 0 0 vddd vddd chg_load2 sky130_fd_sc_hd__inv_1
+cchg_wire chg 0 10f
+xrun_load1 run 0 0 vddd vddd run_load1 sky130_fd_sc_hd__inv_1
+xrun_load2 run 0 0 vddd vddd run_load2 sky130_fd_sc_hd__inv_1
+crun_wire run 0 10f
+xrst_load1 rst 0 0 vddd vddd rst_load1 sky130_fd_sc_hd__inv_1
+xrst_load2 rst 0 0 vddd vddd rst_load2 sky130_fd_sc_hd__inv_1
+crst_wire rst 0 10f
+
+* controller synchronisers
+xstart_sync clk start arm 0 0 vddd vddd start_sync sky130_fd_sc_hd__dfrtp_1
+xstop_sync clk stop arm 0 0 vddd vddd stop_sync sky130_fd_sc_hd__dfrtp_1
+
+.save v(clk) v(photon) v(chg) v(xdut.clk_replica) v(xdut.replica_reset_b)
+
+.control
+let half = @vsupply[dc] / 2
+let swing = @vsupply[dc]
+let edge = 6e-9
+let lo = -0.3e-9
+let hi = 0.3e-9
+let step = 0
+
+* Bisect the photon delay. lo is always captured by the 6 ns edge, so CHG has ended by
+* 11.5 ns, and hi is always missed, so CHG is still high then. CHG must be high at 9.5 ns
+* in every run. Each plot is destroyed after use, so a failed measure finds no stale
+* value and stops the run.
+set sound = 1
+while step < 9
+  let x = (lo + hi) / 2
+  let delay = edge - 3e-11 + x
+  alter @vphoton[pulse] = [ 0 $&swing $&delay 6e-11 6e-11 1e-9 1e-7 ]
+  tran 20p 11.5n
+  meas tran clk_edge when v(clk)=$&half rise=2
+  meas tran photon_edge when v(photon)=$&half rise=1
+  meas tran chg_before find v(chg) at=9.5n
+  meas tran chg_after find v(chg) at=11.5n
+  let pin_offset = photon_edge - clk_edge - x
+  set pin_offset = "$&pin_offset"
+  if chg_before < half
+    set sound = 0
+  end
+  if chg_after < half
+    set captured = 1
+  else
+    set captured = 0
+  end
+  if step = 0
+    meas tran replica_rise when v(xdut.clk_replica)=$&half rise=2
+    meas tran replica_fall when v(xdut.clk_replica)=$&half fall=2
+    meas tran replica_free when v(xdut.replica_reset_b)=$&half rise=2
+    let replica_pulse = (replica_fall - replica_rise) * 1e9
+    let replica_recovery = (clk_edge - replica_free) * 1e9
+    echo "replica_pulse_ns = $&replica_pulse"
+    echo "replica_recovery_ns = $&replica_recovery"
+  end
+  setplot const
+  destroy all
+  if $captured = 1
+    let lo = x
+  else
+    let hi = x
+  end
+  let step = step + 1
+end
+
+let boundary = (lo + hi) / 2
+let offset = -(boundary + $pin_offset) * 1e9
+if $sound = 1
+  echo "capture_offset_ns = $&offset"
+else
+  echo "CHG missing before the stop edge, no capture offset"
+end
+
+* CHG width 0.2 ns either side of the boundary
+foreach side -1 1
+  let delay = edge - 3e-11 + boundary + $side * 0.2e-9
+  alter @vphoton[pulse] = [ 0 $&swing $&delay 6e-11 6e-11 1e-9 1e-7 ]
+  tran 20p 15.5n
+  meas tran chg_start when v(chg)=$&half rise=1
+  meas tran chg_end when v(chg)=$&half fall=1
+  let width = (chg_end - chg_start) * 1e9
+  if $side < 0
+    echo "chg_width_early_ns = $&width"
+  else
+    echo "chg_width_late_ns = $&width"
+  end
+  setplot const
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,96 @@
+// Interval gate. A photon edge sets the start flip-flop (D tied high), which turns CHG on
+// and RST off at once. FF1 samples START on CLK delayed by a replica of the photon-to-START
+// path and FF2 samples FF1 on CLK, so STOP rises on the second CLK edge after the photon
+// and ends CHARGE. ARM low clears every flip-flop here, the replica included.
+//
+// The netlist is drawn by hand in kit cells and must reach layout as it stands, because the
+// capture offset is set by the replica's delays. analog/gate.spice holds the same instances
+// for the benches, so keep the two files in step. Note that in a zero-delay simulation the
+// replica clears itself on the same edge that sets it, FF1 never clocks and STOP never
+// rises (the kit's Verilog models carry zero delays), so logic benches need SDF delays or
+// a behavioural stand-in.
+
+module gate (
+    input  logic PHOTON,
+    input  logic CLK,
+    input  logic ARM,
+    output logic CHG,
+    output logic RUN,
+    output logic RST,
+    output logic START,
+    output logic STOP
+);
+
+  (* keep *) wire high;
+  (* keep *) wire tie_low;
+  (* keep *) wire clk_replica;
+  (* keep *) wire clk_late;
+  (* keep *) wire replica_reset_b;
+  (* keep *) wire stage1;
+
+  // start flip-flop
+  (* keep *) sky130_fd_sc_hd__conb_1 tie (
+      .HI(high),
+      .LO(tie_low)
+  );
+
+  (* keep *) sky130_fd_sc_hd__dfrtp_1 start_ff (
+      .CLK(PHOTON),
+      .D(high),
+      .RESET_B(ARM),
+      .Q(START)
+  );
+
+  // Replica of the photon path. It clears itself while the delayed CLK is high, so its Q
+  // gives FF1 one rising edge per CLK edge through the same CLK to Q arc as START.
+  (* keep *) sky130_fd_sc_hd__dfrtp_1 replica_ff (
+      .CLK(CLK),
+      .D(high),
+      .RESET_B(replica_reset_b),
+      .Q(clk_replica)
+  );
+
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 replica_delay (
+      .A(CLK),
+      .X(clk_late)
+  );
+
+  (* keep *) sky130_fd_sc_hd__and2b_1 replica_clear (
+      .A_N(clk_late),
+      .B(ARM),
+      .X(replica_reset_b)
+  );
+
+  // stop pair
+  (* keep *) sky130_fd_sc_hd__dfrtp_1 ff1 (
+      .CLK(clk_replica),
+      .D(START),
+      .RESET_B(ARM),
+      .Q(stage1)
+  );
+
+  (* keep *) sky130_fd_sc_hd__dfrtp_1 ff2 (
+      .CLK(CLK),
+      .D(stage1),
+      .RESET_B(ARM),
+      .Q(STOP)
+  );
+
+  // switch controls
+  (* keep *) sky130_fd_sc_hd__and2b_1 chg_and (
+      .A_N(STOP),
+      .B(START),
+      .X(CHG)
+  );
+
+  (* keep *) sky130_fd_sc_hd__inv_1 rst_inv (
+      .A(START),
+      .Y(RST)
+  );
+
+  (* keep *) sky130_fd_sc_hd__buf_1 run_buf (
+      .A(STOP),
+      .X(RUN)
+  );
+
+endmodule
