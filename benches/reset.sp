@@ -1,0 +1,79 @@
+reset bench: CAP settling through the reset switch, test follower accuracy and idle leakage
+.include ../analog/rstmux.spice
+.include ../analog/comp.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+
+* bench copy of runsrc's VBN diode, four units fed 12.5 uA
+Iref 0 vbn 12.5u
+XMND1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMND2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMND3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMND4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VREF source: 200 ohm and the pad
+Vref vref_src 0 0.5
+Rref vref_src vref 200
+Cref vref 0 2p
+
+* logic levels through kit buffers, 100 ps edges at their inputs
+Vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+Xrst_buffer rst_src 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+Vlow low_src 0 0
+Xlow_buffer low_src 0 0 vddd vddd low sky130_fd_sc_hd__buf_2
+Vhigh high_src 0 {vdd}
+Xhigh_buffer high_src 0 0 vddd vddd high sky130_fd_sc_hd__buf_2
+
+* settling: CAP on the MIM capacitor from 1.13 V, comparator input attached
+XCAP cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XRESET vdda 0 cap vref rst low vbn atest_reset rstmux
+XCOMP vdda 0 cap vref vbn cmp comp
+.ic v(cap)=1.13
+
+* follower: CAP held by a source, TEST high, ATEST into 2 pF and 1 Mohm
+Vhold cap_hold 0 0.75
+XFOLLOW vdda 0 cap_hold vref low high vbn atest rstmux
+Cload atest 0 2p
+Rload atest 0 1meg
+
+* leakage: RST and TEST low, CAP held at 1.13 V
+Vleak cap_leak 0 1.13
+XLEAK vdda 0 cap_leak vref low low vbn atest_leak rstmux
+
+.save v(cap) v(rst) v(vdda) v(atest) v(cap_hold) i(vleak)
+
+.control
+dc vhold 0.45 1.13 0.01
+meas dc a045 find v(atest) at=0.45
+meas dc a075 find v(atest) at=0.75
+meas dc a113 find v(atest) at=1.13
+meas dc i_leak find i(vleak) at=1.13
+let mean_x = (0.45 + 0.75 + 1.13) / 3
+let mean_a = (a045 + a075 + a113) / 3
+let sxx = (0.45 - mean_x)^2 + (0.75 - mean_x)^2 + (1.13 - mean_x)^2
+let sxa = (0.45 - mean_x)*(a045 - mean_a) + (0.75 - mean_x)*(a075 - mean_a) + (1.13 - mean_x)*(a113 - mean_a)
+let gain = sxa / sxx
+let r045 = a045 - mean_a - gain*(0.45 - mean_x)
+let r075 = a075 - mean_a - gain*(0.75 - mean_x)
+let r113 = a113 - mean_a - gain*(1.13 - mean_x)
+let follower_error_mv = 1e3 * max(abs(r045), max(abs(r075), abs(r113)))
+let rst_leak_na = abs(i_leak) * 1e9
+echo "follower_error_mv = $&follower_error_mv"
+echo "rst_leak_na = $&rst_leak_na"
+
+tran 10p 40n
+let half = 0.5 * mean(v(vdda))
+let error = abs(v(cap) - 0.5)
+meas tran t_rst when v(rst)=half rise=1
+meas tran t_settle when error=1e-4 fall=last
+let settle_ns = (t_settle - t_rst) * 1e9
+if (t_rst > 0) & (t_settle > t_rst) & (error[length(error)-1] < 1e-4)
+  echo "settle_ns = $&settle_ns"
+else
+  echo "reset bench: CAP did not settle"
+end
+.endc
+.end
