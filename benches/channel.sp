@@ -2,28 +2,44 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* Conversion slots of 360 ns from 40 ns on. In slot j the stopping clock edge
-* is at stop_j (the clock source crosses half supply 13.025 ns into the slot),
-* and the photon crosses half supply T before it.
-.param slot=360n first=40n edge=13.025n rise=50p width=1n
-.param lsb8=15.625p
-.param p0={first+0*slot+edge-4.5n+3*lsb8}
-.param p1={first+1*slot+edge-4.5n+lsb8}
-.param p2={first+2*slot+edge-4.5n-lsb8}
-.param p3={first+3*slot+edge-4.5n-3*lsb8}
-.param p4={first+4*slot+edge-7.5n+3*lsb8}
-.param p5={first+5*slot+edge-7.5n+lsb8}
-.param p6={first+6*slot+edge-7.5n-lsb8}
-.param p7={first+7*slot+edge-7.5n-3*lsb8}
-.param p8={first+8*slot+edge-4.2n}
-.param p9={first+9*slot+edge-5.1n}
-.param p10={first+10*slot+edge-6.0n}
-.param p11={first+11*slot+edge-6.9n}
-.param p12={first+12*slot+edge-7.8n}
-.param p13={first+13*slot+edge-6.0n}
+* A charge tolerance of 0.1 fC a step halves the run time. Against the default it
+* moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
+.option chgtol=1e-13
+
+* Conversion slots from 40 ns on, each a whole number of clock periods long and
+* sized for 1.1 times the nominal rundown plus 70 ns. In slot j the stopping
+* clock edge is at the slot start plus 13.025 ns (where the clock source crosses
+* half supply), and the photon crosses half supply T before it.
+.param edge=13.025n rise=50p width=1n lsb8=15.625p
+.param s0=40n s1={s0+228n} s2={s1+228n} s3={s2+228n} s4={s3+228n}
+.param s5={s4+336n} s6={s5+336n} s7={s6+336n} s8={s7+336n}
+.param s9={s8+220n} s10={s9+252n} s11={s10+284n} s12={s11+316n}
+.param s13={s12+348n} s14={s13+284n} s15={s14+284n}
+.param p0={s0+edge-4.5n+3*lsb8}
+.param p1={s1+edge-4.5n+lsb8}
+.param p2={s2+edge-4.5n-lsb8}
+.param p3={s3+edge-4.5n-3*lsb8}
+.param p4={s4+edge-7.5n+3*lsb8}
+.param p5={s5+edge-7.5n+lsb8}
+.param p6={s6+edge-7.5n-lsb8}
+.param p7={s7+edge-7.5n-3*lsb8}
+.param p8={s8+edge-4.2n}
+.param p9={s9+edge-5.1n}
+.param p10={s10+edge-6.0n}
+.param p11={s11+edge-6.9n}
+.param p12={s12+edge-7.8n}
+.param p13={s13+edge-6.0n}
 .param p13b={p13+2n}
-.param p14={first+14*slot+edge-6.0n}
-.param p14b={first+14*slot+edge+100n}
+.param p14={s14+edge-6.0n}
+.param p14b={s14+edge+100n}
+
+* slot marker, stepping by one at each slot start, so that the measures below
+* take their windows from the same parameters as the photons
+Vslot slot_marker 0 pwl(0 0 {s1} 0 {s1+1p} 1 {s2} 1 {s2+1p} 2 {s3} 2 {s3+1p} 3
++ {s4} 3 {s4+1p} 4 {s5} 4 {s5+1p} 5 {s6} 5 {s6+1p} 6 {s7} 6 {s7+1p} 7
++ {s8} 7 {s8+1p} 8 {s9} 8 {s9+1p} 9 {s10} 9 {s10+1p} 10 {s11} 10 {s11+1p} 11
++ {s12} 11 {s12+1p} 12 {s13} 12 {s13+1p} 13 {s14} 13 {s14+1p} 14 {s15} 14 {s15+1p} 15)
+Rslot slot_marker 0 1meg
 
 * photons through a kit buffer
 Vphoton photon_source 0 pwl(0 0
@@ -49,8 +65,8 @@ Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(xdut.run) v(xdut.cmp) v(vdda)
-tran 10p 5.44u 0 100p
++ v(xdut.run) v(xdut.cmp) v(vdda) v(slot_marker)
+tran 10p 4.01u 0 250p
 
 meas tran supply find v(vdda) at=30n
 let half = supply/2
@@ -64,8 +80,14 @@ echo "clock $&clock_ns"
 
 let slot = 0
 while slot < 15
-  let start = 40n + slot*360n
-  let finish = start + 360n
+  let level = slot - 0.5
+  let after = slot + 0.5
+  let start = 0
+  let finish = -1
+  if slot > 0
+    meas tran start when v(slot_marker)=$&level rise=1
+  end
+  meas tran finish when v(slot_marker)=$&after rise=1
   let photon_time = -1
   let run_time = -1
   let trip_time = -1

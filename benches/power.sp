@@ -1,13 +1,17 @@
 Power: 2 us of photons at 1 MS/s
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
+
+* A charge tolerance of 0.1 fC a step halves the run time. Against the default it
+* moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
+.option chgtol=1e-13
 .include power_photons.inc
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
 .control
 save v(vdda) v(valid) i(vvdda) i(vvddd)
-tran 10p 2.1u 0 100p
+tran 10p 2.1u 0 250p
 meas tran supply find v(vdda) at=30n
 meas tran analog_current avg i(vvdda) from=100n to=2.1u
 meas tran logic_current avg i(vvddd) from=100n to=2.1u

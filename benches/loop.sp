@@ -1,0 +1,109 @@
+loop bench: A1 loop gain at VGK with its real load, Middlebrook double injection
+.include ../analog/runsrc.spice
+.include ../analog/chgsrc.spice
+.include ../analog/steer.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+Vdda vdda 0 {vdd}
+Iref 0 iref 12.5u
+Vchg chg 0 0
+Vrun run 0 0
+
+* the core, opened at VGK between A1 (vgka) and the cascode gates (vgkb)
+Xrunsrc vdda 0 iref leg sn vbn vbnc runsrc
+Xchgsrc vdda 0 vbn leg s vgka chgsrc
+Xsteer vdda 0 chg run s sn vgkb vbnc cap steer
+XCMIM cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Cwire_cap cap 0 15f
+Cwire_s s 0 20f
+Cwire_sn sn 0 10f
+Cwire_vgk vgkb 0 15f
+Cwire_vbnc vbnc 0 30f
+Cwire_leg leg 0 15f
+
+* injection: series voltage from vgkb to vgka, shunt current into vgkb
+Vinj vgkb vgka dc 0 ac 0
+Iinj 0 vgkb dc 0 ac 0
+
+* CAP held through a large inductor, so the MIM plate stays in the loop
+Vcap cap_hold 0 0.75
+Lhold cap_hold cap 1meg
+
+.save v(vgka) v(vgkb) i(vinj) v(vdda)
+
+.control
+* results live in the const plot, so that every analysis below can reach them
+let pm_case = 0
+let ugf_case = 0
+let vgk_case = 0
+let worst_pm = 1000
+let worst_ugf = 0
+let lowest_vgk = 10
+let j = 0
+let npts = 0
+let frac = 0
+let vddv = 0
+op
+let vddv = v(vdda)
+setplot const
+
+* cases: charging at the bottom and top of the swing, then idle (dump branch)
+compose cap_levels values 0.45 1.13 0.75
+compose chg_levels values 1 1 0
+let k = 0
+while k < 3
+  alter vcap dc = cap_levels[k]
+  alter vchg dc = chg_levels[k] * vddv
+  op
+  let vgk_case = v(vgka)
+
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 40 1k 10g
+  set voltage_run = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 1k 10g
+  let ia = i(vinj)
+  let tv = -{$voltage_run}.v(vgka) / {$voltage_run}.v(vgkb)
+  let ti = ia / (1 - ia)
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let f = real(frequency)
+
+  * first fall of the loop gain through 0 dB, interpolated in log frequency
+  let j = 0
+  let npts = length(tdb)
+  let ugf_case = 0
+  while j < npts - 1
+    if tdb[j] >= 0 and tdb[j + 1] < 0
+      let frac = tdb[j] / (tdb[j] - tdb[j + 1])
+      let ugf_case = f[j] * (f[j + 1] / f[j]) ^ frac
+      let pm_case = 180 + tph[j] + frac * (tph[j + 1] - tph[j])
+      let j = npts
+    end
+    let j = j + 1
+  end
+  setplot const
+
+  if ugf_case = 0
+    let pm_case = -1000
+  end
+  if pm_case < worst_pm
+    let worst_pm = pm_case
+    let worst_ugf = ugf_case
+  end
+  if vgk_case < lowest_vgk
+    let lowest_vgk = vgk_case
+  end
+  let k = k + 1
+end
+
+let phase_margin_deg = worst_pm
+let unity_gain_mhz = worst_ugf / 1e6
+let vgk_v = lowest_vgk
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_mhz = $&unity_gain_mhz"
+echo "vgk_v = $&vgk_v"
+.endc

@@ -1,0 +1,59 @@
+mirror bench: charge-to-rundown ratio at CAP 0.75 V, idle leakage at 0.45 and 1.13 V
+.include ../analog/core.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+Vdda vdda 0 {vdd}
+Iref 0 iref 12.5u
+
+* CHG and RUN as static levels, CAP held by the bench
+Vchg chg 0 0
+Vrun run 0 0
+Vcap cap 0 0.75
+
+Xcore vdda 0 iref chg run cap vbn vbnc core
+
+.save i(vcap) v(vdda)
+
+.control
+* results live in the const plot, so that every op below can reach them
+let leak_low = 0
+let leak_high = 0
+let icharge = 0
+let irundown = 0
+
+* idle leakage into CAP at both ends of its swing
+alter vcap dc = 0.45
+op
+let leak_low = i(vcap)
+alter vcap dc = 1.13
+op
+let leak_high = i(vcap)
+
+* charge current into CAP, then rundown current out of CAP
+alter vcap dc = 0.75
+alter vchg dc = v(vdda)
+op
+let icharge = i(vcap)
+alter vchg dc = 0
+alter vrun dc = v(vdda)
+op
+let irundown = -i(vcap)
+setplot const
+
+let ratio = icharge / irundown
+let leak_low_na = leak_low * 1e9
+let leak_high_na = leak_high * 1e9
+let leak_na = abs(leak_low_na)
+if abs(leak_high_na) > leak_na
+  let leak_na = abs(leak_high_na)
+end
+let charge_ua = icharge * 1e6
+let rundown_ua = irundown * 1e6
+
+echo "ratio = $&ratio"
+echo "charge_ua = $&charge_ua"
+echo "rundown_ua = $&rundown_ua"
+echo "leak_na = $&leak_na"
+echo "leak_low_na = $&leak_low_na"
+echo "leak_high_na = $&leak_high_na"
+.endc
