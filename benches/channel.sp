@@ -15,14 +15,14 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 .param s5={s4+336n} s6={s5+336n} s7={s6+336n} s8={s7+336n}
 .param s9={s8+220n} s10={s9+252n} s11={s10+284n} s12={s11+316n}
 .param s13={s12+348n} s14={s13+284n} s15={s14+284n}
-.param p0={s0+edge-4.5n+3*lsb8}
-.param p1={s1+edge-4.5n+lsb8}
-.param p2={s2+edge-4.5n-lsb8}
-.param p3={s3+edge-4.5n-3*lsb8}
-.param p4={s4+edge-7.5n+3*lsb8}
-.param p5={s5+edge-7.5n+lsb8}
-.param p6={s6+edge-7.5n-lsb8}
-.param p7={s7+edge-7.5n-3*lsb8}
+.param p0={s0+edge-4.5n-3*lsb8}
+.param p1={s1+edge-4.5n-lsb8}
+.param p2={s2+edge-4.5n+lsb8}
+.param p3={s3+edge-4.5n+3*lsb8}
+.param p4={s4+edge-7.5n-3*lsb8}
+.param p5={s5+edge-7.5n-lsb8}
+.param p6={s6+edge-7.5n+lsb8}
+.param p7={s7+edge-7.5n+3*lsb8}
 .param p8={s8+edge-4.2n}
 .param p9={s9+edge-5.1n}
 .param p10={s10+edge-6.0n}
@@ -66,7 +66,7 @@ Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.run) v(xdut.cmp) v(vdda) v(slot_marker)
-tran 10p 4.01u 0 250p
+tran 10p 4.29u 0 250p
 
 meas tran supply find v(vdda) at=30n
 let half = supply/2

@@ -22,6 +22,7 @@ module gate (
 );
 
   (* keep *) wire high;
+  (* keep *) wire start_q;
   (* keep *) wire tie_low;
   (* keep *) wire clk_replica;
   (* keep *) wire clk_late;
@@ -38,7 +39,14 @@ module gate (
       .CLK(PHOTON),
       .D(high),
       .RESET_B(ARM),
-      .Q(START)
+      .Q(start_q)
+  );
+
+  // START leaves through a buffer, so that the start flip-flop carries the same light
+  // load as the replica whatever START drives outside
+  (* keep *) sky130_fd_sc_hd__buf_2 start_buffer (
+      .A(start_q),
+      .X(START)
   );
 
   // Replica of the photon path. It clears itself while the delayed CLK is high, so its Q
@@ -64,7 +72,7 @@ module gate (
   // stop pair
   (* keep *) sky130_fd_sc_hd__dfrtp_1 ff1 (
       .CLK(clk_replica),
-      .D(START),
+      .D(start_q),
       .RESET_B(ARM),
       .Q(stage1)
   );

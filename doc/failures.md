@@ -29,3 +29,65 @@ delays or a behavioural stand-in, which the header of rtl/gate.sv says.
 
 The first gate bench took 31 s at tt with a 10 ps step. A 20 ps step and shorter
 bisection runs brought it to 15 to 19 s and moved s by 0.6 ps.
+
+## Charge slope 4 % low and Q(T) bowed at tt
+
+The first core delivered a charge slope 4 % below the DC current and bent Q(T) by
+0.34 fC at tt. A1 cannot act within one charge, the CAP cascode MPK was short
+(L 0.35 um) and MPC sat at the edge of saturation. MPK went to L 0.7 um, the MPC units
+were widened to W 60 um, the replica drop was set to 0.35 V, and the dump branch now
+ends in an nMOS diode so that S hardly moves when the current changes branch.
+
+## Charge overshoot past 4 ns at ss_cold
+
+At ss_cold the residual was 0.58 fC. MPK's gate took 1 ns to come down and S had no
+path meanwhile, so S overshot and drained into CAP after 4 ns. MPK's gate is now
+released straight from CHG, the gate switch and clamp are W 4 um, and the clamp
+opens last.
+
+## MPK near triode at ss_hot
+
+At ss_hot the residual was 0.42 fC because MPK (W 40 um) neared triode at the top of
+the swing. It was widened to W 60 um.
+
+## CAP still rising after CHG fell
+
+At ss_cold CAP kept rising for 1.5 ns after CHG fell, because MPK's gate pull-up was
+too weak. The pull-up was widened to W 4 um.
+
+## Kick cancellation made the residual worse
+
+A capacitor meant to cancel the charge-start kick on VGK raised the residual from 0.08
+to 0.24 fC, because A1's slow recovery had been hiding S following CAP upward. It was
+taken out.
+
+## Slow latch hysteresis in the comparator
+
+A pMOS diode load with a cross-coupled latch gave 10 mV of hysteresis but 18 ns of
+delay, and mirror mismatch could have made the hysteresis negative. It was replaced
+by a push-pull gain stage with a 0.4 uA current that the output steers into one side
+of the input stage.
+
+## Comparator offset near 8 mV
+
+The gain stage's pMOS mirror at L 0.5 um lost current through channel-length
+modulation with its drains 0.2 V apart. L 1 um brought the offset to about 2.8 mV.
+
+## Follower error of 8.9 mV at ss_cold
+
+The ATEST transmission gate's standard pMOS (threshold about 1.1 V) was off near
+0.9 V. An lvt pMOS brought the error to 0.33 mV.
+
+## Slow reset settling
+
+With a W 4 um reset switch CAP settled in 9.3 to 10.7 ns. The 200 ohm VREF source
+dominates, and a W 6 um switch gives 7.9 to 8.6 ns.
+
+## Channel bench over its CPU budget
+
+The first channel bench took 19 minutes at tt on one thread, against 8. ngspice
+forces a transient tolerance factor of 1 when XSPICE devices are present, and the
+charge tolerance then sets very short steps at every clock edge. A charge tolerance
+of 0.1 fC (chgtol=1e-13) halved the run time and moved the rundown of an 8 ns
+interval by 0.16 ns (0.04 LSB), and slots sized to each interval cut the simulated
+time from 5.4 to 4.3 us.
