@@ -2,7 +2,7 @@ Power: 2 us of photons at 1 MS/s
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* A charge tolerance of 0.1 fC a step halves the run time. Against the default it
+* A charge tolerance of 0.1 pC a step halves the run time. Against the default it
 * moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
 .option chgtol=1e-13
 .include power_photons.inc

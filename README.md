@@ -38,7 +38,39 @@ signoff/onarampstretch.toml` of 2026-12-19 on this machine (the run named
 "full run" below), on the schematic with estimated wire loads. No block is drawn
 yet, so nothing here is extracted, and the Python model is not written yet.
 
-RESULTS_TABLE
+The five interval codes of that run:
+
+| Interval (ns) | 4.2 | 5.1 | 6.0 | 6.9 | 7.8 |
+|---|---|---|---|---|---|
+| tt | 35 | 42 | 49 | 57 | 64 |
+| ss_cold | 35 | 42 | 49 | 56 | 63 |
+| ss_hot | 35 | 42 | 49 | 57 | 64 |
+| ff_hot | 35 | 42 | 49 | 57 | 64 |
+
+| Row | Limit | Result (worst, where) | From | Status |
+|---|---|---|---|---|
+| function_typ, function | 5 valid, rising codes | 5 at every corner | schematic | met |
+| code_step | 112.5 to 137.5 ps | 125.9 to 127.6 ps (ss_cold) | schematic | met on the schematic; the row asks for the extracted core, which is not drawn yet |
+| calibrated_error | at most 1 LSB | 0.35 to 0.5 LSB (tt) | schematic | met |
+| ratio_sigma | at most 1.5 % | 1.09 % (tt, 30 samples) | schematic | met |
+| latency | at most 320 ns | 277.2 ns (ss_hot) | schematic | met |
+| timing_noise | at most 40 ps | 14.5 ps (tt, 85 C) | schematic, estimate from .noise | met |
+| timing_noise_stretch | at most 20 ps | 14.5 ps (tt, 85 C) | schematic, estimate from .noise | met (stretch) |
+| analog_power | at most 1.6 mW | 0.357 mW (tt) | schematic | met |
+| stability | at least 60 deg | 83.6 deg (ss_cold) | schematic | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
+| capture_offset (own) | 0 to 0.15 ns | 0.029 to 0.056 ns | schematic kit cells | met |
+| charge_residual (own) | at most 1 fC | 0.22 fC (ss_hot) | schematic | met |
+| idle_leakage (own) | at most 2 nA | 0.0034 nA (ff_hot) | schematic | met |
+| second_photon (own) | 0 codes | 1 code (ss_hot) | schematic | open, see signoff/pending |
+| controller_power, route_violations, setup_slack, hold_slack | | not measured | | open, no flow yet |
+| inl, dnl, model_agreement | | not measured | | open, no model yet |
+| power_mw (goal) | at most 1.6 mW | not measured | | open, needs the controller's power |
+
+The ideal-quantiser case of the calibration (gain within 10 %, every phase) gives
+0.675 LSB at worst, against the 0.66 LSB that the design review allots it. That
+test stays in tests/test_measure.py as a strict expected failure and is listed in
+signoff/pending.
 
 Rows still open, with their reasons, are listed in signoff/pending, which CI
 prints.
@@ -121,10 +153,26 @@ after having risen. It then drops ARM for four cycles, which clears the gate and
 closes the reset switch. In ngspice it runs in Icarus through d_cosim, with
 bridges of a few picoseconds and a kit buffer on every output.
 
-The whole-channel benches set ngspice's charge tolerance to 0.1 fC a step. ngspice
+The whole-channel benches set ngspice's charge tolerance to 0.1 pC a step. ngspice
 forces its truncation-error factor to 1 when XSPICE devices are present, and with
 the default charge tolerance the channel bench took 19 minutes at tt. Against the
 default, the coarser tolerance moved the rundown of an 8 ns interval by 0.16 ns,
 which is 0.04 LSB.
 
-CPU_TABLE
+## Run times
+
+CPU time of each bench at tt on one thread, read from the same full run (eight
+runs at once on eight cores), against the budget of the plan:
+
+| Bench | Time | Budget |
+|---|---|---|
+| channel | 7.3 min | 8 min |
+| latency | 42 s | 1.5 min |
+| power | 3.5 min | 2 min (over) |
+| mirror | under 1 s a sample | |
+| noise | 2 s a temperature | |
+| loop | 1 s | |
+| gate | 13 s | |
+| charge | 9 s | |
+
+The whole `signoff run` took 7.6 minutes of wall time on eight cores.

@@ -88,6 +88,18 @@ dominates, and a W 6 um switch gives 7.9 to 8.6 ns.
 The first channel bench took 19 minutes at tt on one thread, against 8. ngspice
 forces a transient tolerance factor of 1 when XSPICE devices are present, and the
 charge tolerance then sets very short steps at every clock edge. A charge tolerance
-of 0.1 fC (chgtol=1e-13) halved the run time and moved the rundown of an 8 ns
+of 0.1 pC (chgtol=1e-13) halved the run time and moved the rundown of an 8 ns
 interval by 0.16 ns (0.04 LSB), and slots sized to each interval cut the simulated
 time from 5.4 to 4.3 us.
+
+## Capture offset larger in the channel than in the gate bench
+
+At ss_cold and ss_hot the 4.2 ns photon, 0.21 ns ahead of its clock edge at the
+pins, was missed by that edge and stopped by the third one (T = 8.2 ns, code 67),
+although the gate bench gave s = 0.10 ns there. In the channel START also drives
+the controller's input and its wire, so the start flip-flop's clock-to-Q was
+0.39 ns against 0.26 ns for the lightly loaded replica, and START reached FF1 only
+0.07 ns ahead of its clock. START now leaves the gate through a buffer, and FF1
+takes the start flip-flop's own output, so both flip-flops see the same light load
+whatever START drives. The photon 0.21 ns ahead of the edge is now caught at
+ss_cold, and the gate bench gives s = 0.03 to 0.06 ns over the corners.
