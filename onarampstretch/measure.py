@@ -90,14 +90,17 @@ NO_VALID = re.compile(r"^conversion (?P<slot>\d+) no_valid\s*$")
 CLOCK = re.compile(r"^clock (?P<clock>\S+)\s*$")
 
 
-def _number(text, what):
+def finite_number(text, what, error=MeasurementError):
+    """A finite float from text, or the given error naming what it was."""
     try:
         value = float(text)
     except ValueError:
-        raise MeasurementError(f"{what} is not a number: {text!r}") from None
+        raise error(f"{what} is not a number: {text!r}") from None
     if not math.isfinite(value):
-        raise MeasurementError(f"{what} is not finite: {text!r}")
+        raise error(f"{what} is not finite: {text!r}")
     return value
+
+
 
 
 def parse_log(text, slots):
@@ -106,21 +109,21 @@ def parse_log(text, slots):
     for line in text.splitlines():
         line = line.strip()
         if match := CLOCK.match(line):
-            clock = _number(match["clock"], "clock edge")
+            clock = finite_number(match["clock"], "clock edge")
         elif match := NO_VALID.match(line):
             records[int(match["slot"])] = None
         elif match := CONVERSION.match(line):
             slot = int(match["slot"])
-            start = _number(match["start"], f"start of slot {slot}")
-            record = {name: start + _number(match[name], f"{name} of slot {slot}") for name in ("photon", "run", "trip", "valid")}
+            start = finite_number(match["start"], f"start of slot {slot}")
+            record = {name: start + finite_number(match[name], f"{name} of slot {slot}") for name in ("photon", "run", "trip", "valid")}
             for name in ("photon", "run", "trip", "valid"):
                 if record[name] < start:
                     raise MeasurementError(f"slot {slot}: {name} was not found (before the slot's start)")
-            code = _number(match["code"], f"code of slot {slot}")
+            code = finite_number(match["code"], f"code of slot {slot}")
             if code != int(code) or not 0 <= code <= 127:
                 raise MeasurementError(f"slot {slot}: code {code} is no 7-bit count")
             record["code"] = int(code)
-            record["overflow"] = _number(match["overflow"], f"overflow of slot {slot}") > 0.5
+            record["overflow"] = finite_number(match["overflow"], f"overflow of slot {slot}") > 0.5
             records[slot] = record
         elif line.startswith(("conversion", "clock ")):
             raise MeasurementError(f"garbled record: {line!r}")

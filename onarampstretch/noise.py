@@ -6,6 +6,8 @@ import pathlib
 import re
 import sys
 
+from .measure import finite_number
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -25,13 +27,7 @@ class NoiseError(Exception):
 
 
 def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise NoiseError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{what} is not finite: {text!r}")
-    return value
+    return finite_number(text, what, NoiseError)
 
 
 def read_spectrum(path, columns):
