@@ -25,7 +25,9 @@ run or test that covers it. Later cases found by reading the plan are added at t
        flip-flop in clear from RESET until it re-arms, and RST and RUN come from
        the gate flip-flops alone.
      - channel bench, the two 6.0 ns repeats with a second photon
-       (repeat_error_codes); the logic bench is not built yet
+       (second_photon row, open at ss_hot for a numerical reason given in
+       signoff/pending); the controller's Icarus bench raises START again
+       during every fifth conversion
    * - 2
      - The capture offset s is zero in RTL but 0.35 to 0.55 ns in kit cells, so
        the 4.2 ns photon was stopped by the third edge (code 66, no longer rising)
