@@ -100,6 +100,14 @@ while slot < 15
     echo "conversion $&slot no_valid"
   else
     let read_time = valid_time + 1n
+    let bit0 = -1
+    let bit1 = -1
+    let bit2 = -1
+    let bit3 = -1
+    let bit4 = -1
+    let bit5 = -1
+    let bit6 = -1
+    let overflow = -1
     meas tran bit0 find v(code0) at=$&read_time
     meas tran bit1 find v(code1) at=$&read_time
     meas tran bit2 find v(code2) at=$&read_time
@@ -108,6 +116,7 @@ while slot < 15
     meas tran bit5 find v(code5) at=$&read_time
     meas tran bit6 find v(code6) at=$&read_time
     meas tran overflow find v(ovf) at=$&read_time
+    let unread = (bit0 lt -0.5) + (bit1 lt -0.5) + (bit2 lt -0.5) + (bit3 lt -0.5) + (bit4 lt -0.5) + (bit5 lt -0.5) + (bit6 lt -0.5) + (overflow lt -0.5)
     let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half) + 64*(bit6 gt half)
     let flag = overflow gt half
     let photon_ns = (photon_time - start)*1e9
@@ -115,6 +124,9 @@ while slot < 15
     let trip_ns = (trip_time - start)*1e9
     let valid_ns = (valid_time - start)*1e9
     let start_ns = start*1e9
+    if unread > 0
+      echo "conversion $&slot unread"
+    end
     echo "conversion $&slot start $&start_ns photon $&photon_ns run $&run_ns trip $&trip_ns valid $&valid_ns code $&code overflow $&flag"
   end
   let slot = slot + 1

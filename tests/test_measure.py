@@ -157,6 +157,8 @@ def test_garbled_log_line_fails():
         parse_log("clock 1.1\nconversion 0 start 40 photon x8.5 run", 1)
     with pytest.raises(MeasurementError):
         parse_log("clock 1.1\n" + conversion_line(0, 40, "nan", 13.4, 160.0, 175.0, 44), 1)
+    with pytest.raises(MeasurementError):
+        parse_log("clock 1.1\nconversion 0 unread\n" + conversion_line(0, 40, 8.5, 13.4, 160.0, 175.0, 44), 1)
 
 
 def test_measure_that_found_nothing_fails():
