@@ -136,18 +136,15 @@ def test_missing_scalar_file_fails(tmp_path):
         read_scalars(tmp_path / "noise_scalars.txt")
 
 
-def test_garbled_spectrum_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    "frequency onoise_spectrum\n1e3 2e-12\n2e3 x2e-12\n",
+    "frequency onoise_spectrum\n1e3 2e-12\n2e3\n",
+    "frequency onoise_spectrum\n1e3 2e-12\n2e3 nan\n",
+    "frequency onoise_spectrum\n2e3 2e-12\n1e3 2e-12\n",
+])
+def test_garbled_spectrum_fails(tmp_path, text):
     path = tmp_path / "noise_chg_low.txt"
-    path.write_text("frequency onoise_spectrum\n1e3 2e-12\n2e3 x2e-12\n")
-    with pytest.raises(NoiseError):
-        read_spectrum(path, ("onoise_spectrum",))
-    path.write_text("frequency onoise_spectrum\n1e3 2e-12\n2e3\n")
-    with pytest.raises(NoiseError):
-        read_spectrum(path, ("onoise_spectrum",))
-    path.write_text("frequency onoise_spectrum\n1e3 2e-12\n2e3 nan\n")
-    with pytest.raises(NoiseError):
-        read_spectrum(path, ("onoise_spectrum",))
-    path.write_text("frequency onoise_spectrum\n2e3 2e-12\n1e3 2e-12\n")
+    path.write_text(text)
     with pytest.raises(NoiseError):
         read_spectrum(path, ("onoise_spectrum",))
 
