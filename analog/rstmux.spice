@@ -12,9 +12,9 @@ XMFB1 fsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 XMFB2 fsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ rundown unit copy, 6.25 uA in all
 
 * ATEST transmission gate
-XMTN fol TEST ATEST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN fol TEST ATEST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ATEST switch, its drop stays inside the 0.33 mV follower error of the reset bench
 XMTP fol test_b ATEST VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low vt, the standard pMOS is off near 0.9 V at ss_cold
-XMIP test_b TEST VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIP test_b TEST VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ TEST inverter, static, minimum size
 XMIN test_b TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 C_atest ATEST VSS 20f   $ route to the ATEST pad
 

@@ -15,7 +15,7 @@ XMNDL DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * MPK gate: held at VDDA while idle, on VGK while charging
 XMPGU GK PU VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ turns MPK off within 0.5 ns at ss_cold
 XMNGT GK ONP VGK VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ moves MPK's gate within 0.1 ns
-XMPGT GK ONPB VGK VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPGT GK ONPB VGK VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pMOS half, lvt so that it still conducts with VGK near 0.9 V at ff_hot
 XMPCL XC ONP2 XD VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ idle clamp, also carries S while MPK's gate moves
 
 * rundown pair, nfet_01v8 W 1 L 0.15: 2 mV at 3.125 uA
@@ -24,12 +24,12 @@ XMNSD YD HND SN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * rundown cascodes
 XMNK CAP GN YC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gm/ID 17, 0.1 V at CAP 0.45 V
-XMNKD VDDA VBNC YD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNKD VDDA VBNC YD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches MNK so YD sits at YC's on-level
 
 * MNK gate: held at VSS while idle, on VBNC during the rundown
-XMNGD GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNGN GN ONN VBNC VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPGN GN ONNB VBNC VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGD GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ pull-down of a 2 um gate, small to load PD lightly
+XMNGN GN ONN VBNC VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, VBNC near 1 V leaves a standard nMOS little overdrive
+XMPGN GN ONNB VBNC VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ pMOS half, covers VBNC up to 1.03 V at ss_hot
 XMNCL YC ONNB2 YD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ idle clamp, YC to YD
 
 * charge drivers: cross-coupled NOR pair, make before break

@@ -1,6 +1,5 @@
 charge bench: charge on CAP against the interval T, core alone
 .include ../analog/core.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tchg=4n chgon=1 ical=0
 Vdda vdda 0 {vdd}

@@ -1,6 +1,5 @@
 comp bench: rundown-slope delay, thresholds, hysteresis and current
 .include ../analog/comp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies, the comparator on its own source
 Vdda vdda 0 {vdd}

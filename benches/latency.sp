@@ -20,10 +20,11 @@ meas tran supply find v(vdda) at=30n
 let half = supply/2
 let photon_at = -1
 let valid_at = -1
+let overflow = -1
 meas tran photon_at when v(photon)=$&half rise=1
 meas tran valid_at when v(valid)=$&half rise=1
 meas tran overflow find v(ovf) at=$&valid_at
-if valid_at < photon_at
+if (valid_at < photon_at) | (overflow < -0.5)
   echo "error: no valid code after the photon"
 else
   let latency = (valid_at - photon_at)*1e9

@@ -2,12 +2,13 @@ loop bench: A1 loop gain at VGK with its real load, Middlebrook double injection
 .include ../analog/runsrc.spice
 .include ../analog/chgsrc.spice
 .include ../analog/steer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdda vdda 0 {vdd}
 Iref 0 iref 12.5u
-Vchg chg 0 0
-Vrun run 0 0
+Vchg chg_src 0 0
+Rchg chg_src chg 1k
+Vrun run_src 0 0
+Rrun run_src run 1k
 
 * the core, opened at VGK between A1 (vgka) and the cascode gates (vgkb)
 Xrunsrc vdda 0 iref leg sn vbn vbnc runsrc

@@ -1,13 +1,14 @@
 mirror bench: charge-to-rundown ratio at CAP 0.75 V, idle leakage at 0.45 and 1.13 V
 .include ../analog/core.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdda vdda 0 {vdd}
 Iref 0 iref 12.5u
 
-* CHG and RUN as static levels, CAP held by the bench
-Vchg chg 0 0
-Vrun run 0 0
+* CHG and RUN as static levels through 1 kOhm, CAP held by the bench
+Vchg chg_src 0 0
+Rchg chg_src chg 1k
+Vrun run_src 0 0
+Rrun run_src run 1k
 Vcap cap 0 0.75
 
 Xcore vdda 0 iref chg run cap vbn vbnc core

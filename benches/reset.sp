@@ -1,7 +1,6 @@
 reset bench: CAP settling through the reset switch, test follower accuracy and idle leakage
 .include ../analog/rstmux.spice
 .include ../analog/comp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 Vdda vdda 0 {vdd}
