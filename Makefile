@@ -4,9 +4,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/onarampstretch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_cold ss_hot ff_hot
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+MC_SAMPLES := 8
+JOBS ?= $(shell nproc)
 
-.PHONY: all rtl logic typ corners tables test pytest signoff clean
+.PHONY: all rtl logic typ corners mc tables test pytest signoff clean
 
 all: rtl
 
@@ -29,9 +31,16 @@ benches/power_photons.inc: onarampstretch/photons.py
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt -j 1 --out build/sim/typ
 
+# one ngspice thread a run, the runs side by side
 corners: rtl
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) channel --corner $$corner -j 1 --out build/sim/corner_$$corner || exit 1; \
+	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNERS) -j $(JOBS) --out build/sim/corners
+
+# fixed seeds 1 to 8; each sample's figures come from its own run log
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/sim/mc
+	for run in build/sim/mc/spec/channel/tt_sample_*; do \
+	  figures=$$(SIGNOFF_DIR=$$run $(PYTHON) -m onarampstretch.channel_post) || exit 1; \
+	  echo "$${run##*/}:" $$(echo "$$figures" | grep -E '^(code_[1-5]|code_step_ps|cal_error_lsb) '); \
 	done
 
 tables:

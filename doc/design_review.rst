@@ -95,3 +95,43 @@ run or test that covers it. Later cases found by reading the plan are added at t
        and extracted wires) from the CLK and PHOTON pins, with the replica matched
        to those paths and the same 0 to 0.15 ns limits.
      - not built yet: the flow does not exist, so the row is on signoff/pending
+   * - 10
+     - The second-photon row compared codes. At ss_hot the 6.0 ns repeat with a
+       photon 100 ns into RUNDOWN ran down 0.25 ns (0.06 LSB) longer, from the
+       channel bench's 0.1 pC charge tolerance, crossed a clock boundary and gave
+       code 50 against 49. A trip next to a boundary turns any disturbance into a
+       code, so the row could not tell quantisation from coupling.
+     - medium
+     - The row judges how far the second photon moves the rundown (trip minus
+       RUN rise, over the 4 ns clock period), at most 0.1 LSB at every corner,
+       and the code change is printed beside it. A re-clocked gate or a cut
+       charge still moves the rundown by whole LSB.
+     - channel bench, second_photon row (repeat_rundown_lsb); unit tests of the
+       figure in tests/test_measure.py
+   * - 11
+     - The comparator and reset benches printed delay, thresholds, hysteresis,
+       settling and follower error at every corner, but no row used them. A
+       change that removed the hysteresis or slowed the reset past the four
+       RESET cycles would have passed.
+     - medium
+     - Own rows at every corner from the budgets of the plan: comparator delay at
+       most 15 ns, hysteresis at least 5 mV (five times the comparator's 1 mV rms
+       noise budget), CAP settled to 0.1 mV of VREF within 12 ns of RST (four
+       cycles are 16 ns), and the test follower within 2 mV of a straight line
+       (a quarter LSB of CAP voltage at 66.7 mV/ns).
+     - comp bench (comparator_delay, comparator_hysteresis), reset bench
+       (reset_settling, follower_error)
+   * - 12
+     - ``make corners`` ran the four corners one after another on one thread,
+       about half an hour of wall time.
+     - low
+     - The four runs go side by side, one ngspice thread each, and ``make mc``
+       runs its eight samples the same way.
+     - ``make corners`` and ``make mc`` (run times in the README)
+   * - 13
+     - The README gave 7.6 minutes for the whole run, read from a working tree. A
+       clean clone with an empty HOME took 12.0 minutes of wall time and 57
+       CPU-minutes on eight cores.
+     - low
+     - Every time in the README names the run that made it.
+     - README, run times

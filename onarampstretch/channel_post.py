@@ -4,8 +4,9 @@ import os
 import pathlib
 import sys
 
-from .measure import (CALIBRATION_DELAYS_NS, CALIBRATION_OFFSETS_NS, INTERVALS_NS, MeasurementError, calibrate,
-                      calibrated_errors, code_step_ps, parse_log, rising_valid_codes, stop_edge_ns, worst_magnitude)
+from .measure import (CALIBRATION_DELAYS_NS, CALIBRATION_OFFSETS_NS, CLOCK_PERIOD_NS, INTERVALS_NS, MeasurementError,
+                      calibrate, calibrated_errors, code_step_ps, parse_log, rising_valid_codes, stop_edge_ns,
+                      worst_magnitude)
 
 # Slots in the order of the deck: four photons about each calibration delay, the five
 # intervals, then 6.0 ns twice with a second photon (in CHARGE, then in RUNDOWN)
@@ -47,8 +48,13 @@ def figures(text):
         result[f"code_{number}"] = codes[slot] if codes[slot] is not None else -1
     result["valid_codes"] = rising_valid_codes([codes[slot] for slot in INTERVAL_SLOTS], [False] * len(INTERVAL_SLOTS))
 
+    # A second photon is judged by how far it moved the rundown, one clock period being
+    # one LSB, because a trip next to a clock boundary turns any small move into a code.
+    if rundowns[REPEAT_OF] is not None and all(rundowns[slot] is not None for slot in REPEAT_SLOTS):
+        result["repeat_rundown_lsb"] = worst_magnitude(
+            [(rundowns[slot] - rundowns[REPEAT_OF]) / CLOCK_PERIOD_NS for slot in REPEAT_SLOTS])
     if codes[REPEAT_OF] is not None and all(codes[slot] is not None for slot in REPEAT_SLOTS):
-        result["repeat_error_codes"] = worst_magnitude([codes[slot] - codes[REPEAT_OF] for slot in REPEAT_SLOTS])
+        result["repeat_code_change"] = worst_magnitude([codes[slot] - codes[REPEAT_OF] for slot in REPEAT_SLOTS])
 
     single = [slot for slot in SINGLE_SLOTS if intervals[slot] is not None]
     result["code_step_ps"] = code_step_ps([intervals[slot] for slot in single], [rundowns[slot] for slot in single])

@@ -169,7 +169,7 @@ def test_measure_that_found_nothing_fails():
 
 # whole post script on a synthetic ideal channel
 
-def synthetic_log(gain=8.0, phase=0.3, stretch=32.0, skip=None):
+def synthetic_log(gain=8.0, phase=0.3, stretch=32.0, skip=None, extra_rundown=None):
     lines = ["clock 1.025"]
     for slot, interval in enumerate(channel_post.SCHEDULE):
         start = 40.0 + 360.0 * slot
@@ -178,7 +178,7 @@ def synthetic_log(gain=8.0, phase=0.3, stretch=32.0, skip=None):
             lines.append(f"conversion {slot} no_valid")
             continue
         run = edge + 0.4
-        trip = run + stretch * interval + 12.0
+        trip = run + stretch * interval + 12.0 + (extra_rundown or {}).get(slot, 0.0)
         lines.append(conversion_line(slot, start, edge - interval - start, run - start, trip - start,
                                      trip + 10.0 - start, ideal_code(interval, gain, phase)))
     return "\n".join(lines)
@@ -189,7 +189,8 @@ def test_post_script_on_an_ideal_channel():
     assert values["valid_codes"] == 5
     assert values["code_step_ps"] == pytest.approx(125.0, rel=1e-3)
     assert values["cal_error_lsb"] <= 0.66
-    assert values["repeat_error_codes"] == 0
+    assert values["repeat_rundown_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["repeat_code_change"] == 0
     assert [values[f"code_{n}"] for n in range(1, 6)] == [ideal_code(t, 8.0, 0.3) for t in INTERVALS_NS]
 
 
@@ -200,3 +201,23 @@ def test_post_script_code_step_follows_the_stretch():
 def test_post_script_counts_a_missing_interval_as_invalid():
     with pytest.raises(MeasurementError):
         channel_post.figures(synthetic_log(skip=10))
+
+
+# second photon, judged on the rundown
+
+@pytest.mark.parametrize("moves", [{13: 0.2, 14: -1.0}, {13: -1.0, 14: 0.2}])
+def test_second_photon_takes_the_worst_rundown_move_in_lsb(moves):
+    # 1 ns of rundown is a quarter of a clock period, so a quarter LSB
+    values = channel_post.figures(synthetic_log(extra_rundown=moves))
+    assert values["repeat_rundown_lsb"] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_second_photon_move_of_the_reference_counts_against_both():
+    values = channel_post.figures(synthetic_log(extra_rundown={10: 0.8}))
+    assert values["repeat_rundown_lsb"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_second_photon_without_a_record_gives_no_figure():
+    values = channel_post.figures(synthetic_log(skip=14))
+    assert "repeat_rundown_lsb" not in values
+    assert "repeat_code_change" not in values
