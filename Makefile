@@ -8,9 +8,9 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl logic typ corners mc tables test pytest signoff clean
+.PHONY: all rtl layout core logic typ corners mc tables test pytest signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/ctrl.vvp
 
@@ -21,6 +21,19 @@ build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
 build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+layout: build/layout/core.gds
+
+build/layout/steer.gds: layout/steer.py layout/devices.py analog/steer.spice
+	$(PYTHON) layout/steer.py
+
+build/layout/core.gds: layout/core.py layout/devices.py layout/tracks.py build/layout/steer.gds
+	$(PYTHON) layout/core.py
+
+# the drawn core: DRC, LVS and its own row, then the benches that hold it at every corner
+core: rtl layout
+	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) sim $(CONFIG) mirror charge noise latency channel --corner $(CORNERS) -j $(JOBS) --out build/sim/core
 
 logic: build/rtl/ctrl_tb.vvp
 	vvp -n $<
@@ -49,10 +62,10 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 clean:
 	rm -rf build

@@ -41,8 +41,4 @@ XCVGK1 VDDA VGK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 ad=3.48 as=3.48 p
 XCVGK2 VDDA VGK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCVGK3 VDDA VGK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCVGK4 VDDA VGK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* wire loads
-Cwire_leg LEG VSS 25f       $ gate line across the nine units
-Cwire_dr DR VSS 5f
 .ends

@@ -30,8 +30,4 @@ XMNBT ZB VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.5
 * VBNC decoupling, nMOS gate capacitors (2 pF)
 XCBNC1 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCBNC2 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* wire loads
-Cwire_vbn VBN VSS 20f       $ gate line across the unit array
-Cwire_nl NL VSS 5f
 .ends

@@ -15,12 +15,15 @@ Xrunsrc vdda 0 iref leg sn vbn vbnc runsrc
 Xchgsrc vdda 0 vbn leg s vgka chgsrc
 Xsteer vdda 0 chg run s sn vgkb vbnc cap steer
 XCMIM cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Cwire_cap cap 0 15f
-Cwire_s s 0 20f
-Cwire_sn sn 0 10f
-Cwire_vgk vgkb 0 15f
-Cwire_vbnc vbnc 0 30f
-Cwire_leg leg 0 15f
+
+* Wire loads as Magic extracts them from the drawn core. The loop has to be opened
+* inside the core, so this bench keeps the schematic blocks and repeats the loads.
+Cwire_cap cap 0 70f
+Cwire_s s 0 128f
+Cwire_sn sn 0 26f
+Cwire_vgk vgkb 0 84f
+Cwire_vbnc vbnc 0 83f
+Cwire_leg leg 0 195f
 
 * injection: series voltage from vgkb to vgka, shunt current into vgkb
 Vinj vgkb vgka dc 0 ac 0
