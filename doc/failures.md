@@ -103,3 +103,25 @@ the controller's input and its wire, so the start flip-flop's clock-to-Q was
 takes the start flip-flop's own output, so both flip-flops see the same light load
 whatever START drives. The photon 0.21 ns ahead of the edge is now caught at
 ss_cold, and the gate bench gives s = 0.03 to 0.06 ns over the corners.
+
+## Core layout: guard rings, implants and MIM spacing
+
+The first drawings of the core failed DRC in five ways. Generated guard rings of
+devices with different heights, set side by side, put their contacts out of step
+(licon.2), and at a 0.6 um gap the n+ and p+ implants were still too close
+(nsdm.1, psdm.1). Devices with their own rings now sit 0.85 um apart, and nMOS
+devices in steer 0.45 um apart. XRVBN and XRREF side by side broke rpm.2, so they
+are 1 um apart. The CAP via's met3 came within 1.34 um of the MIM (capm.11), so it
+now lands 2 um below the plate. The met3 pad of a met2 to met4 stack was under the
+minimum area (m3.6) and is now 0.4 by 0.8 um. In steer, via cuts came out
+0.145 um wide because their centres were rounded after adding half the cut size,
+and via2 rows at a 0.3 um pitch broke via2.2. Centres are now snapped to the 5 nm
+grid first, and via2 rows use a 0.4 um pitch.
+
+## Core layout: LVS opens
+
+In the first core the MIM bottom plate was open because the VSS spine stopped
+below its met4 strap, and in steer MNKD's drain bar reached the VDDA strap with no
+via2. The spine now reaches the strap, and the via2s were added. Short gates with
+several fingers get their contacts on alternate sides from Magic's generator, so
+layout/devices.py now refuses such a device rather than join only one side.
