@@ -83,7 +83,8 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - none
      - Not a fault. The core gets its own configuration of kind analog once it is
        drawn.
-     - signoff/core.toml, not written yet (layout is not built)
+     - signoff/core.toml (DRC, LVS, extraction and the charge row on the drawn
+       core)
    * - 9
      - The capture offset is measured on the gate's cells alone, but the flow adds
        a clock tree and port buffers ahead of FF1 and FF2 with no equal delay on
