@@ -81,22 +81,86 @@ amplifier, and the loop bench gives its stability. A circuit that adds a
 self-biased block or another feedback amplifier must add its own start-up or
 stability bench.
 
+## Crossed corners
+
+The locked corners tie each process corner to one supply, temperature and
+passives corner. Five crossings inside the specification's ranges were run outside
+CI from crossed/crossed.toml (slow and cold at 1.71 V, fast and hot at 1.71 V, fast
+and cold at 1.89 V, slow against high passives, fast against low passives): every
+short bench at each crossing, and the whole channel at the two tightest ones.
+Every row held, on the schematic. The record, with figures, commands and the runs
+of 2026-12-20, is doc/crossed_corners.md. Three figures moved past the locked
+corners' range: VGK fell to 0.41 V (slow, high passives) and rose to 1.00 V (fast,
+low passives), with the phase margin still 84 deg, and reset settling grew to
+9.9 ns against its 12 ns row. The reset bench at fast, hot and 1.71 V first
+stopped on signoff's unit check of a 0.057 mV follower error, which the bench now
+declares as printed.
+
+## Layout
+
+The core (runsrc, chgsrc, steer and the MIM capacitor) is drawn by layout/core.py
+and layout/steer.py with gdstk. Device bodies come from Magic's sky130 device
+procedures, generated once for each size into build/layout/devices, and the switch
+drivers of steer are kit cells referenced from the kit's GDS. The scripts only
+place and wire: devices sit in rows, met2 tracks run in the channels between rows,
+each net has one met3 spine, and CAP runs on met4 to the MIM top plate. The GDS
+stays in build/ and is rebuilt by `make layout`.
+
+![Core layout](doc/plots/core_layout.png)
+
+| Devices | Drawn as |
+|---|---|
+| MPC (8 units) and MPD | 3 by 3 array of W 60 L 4 units with MPD at the centre, a ring of dummies, an n-tap ring to VDDA |
+| MND (4), MNL (4) and MNC | one row D L D L C L D L D with a dummy at each end, in a p-tap ring to VSS with the other W 8 L 4 units |
+| MPK and MPKD, MPS and MPSD, MNK and MNKD, MNS and MNSD | side by side in steer, the CAP side to the north |
+| switch drivers (15 kit cells) | one row along the south edge of steer, away from CAP |
+| MIM capacitor | above steer and 25 um from its driver row, CAP about 10 um of met3 and met4 |
+
+The core is 150.4 by 166.9 um (25,097 um2). signoff/core.toml judges it on its
+own: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match
+of 112 devices, and the charge row on the extracted netlist at the four corners.
+A planted slip (the CAP riser with no via to the MIM run) must fail its LVS. The
+models configuration takes the same extracted core through its layout key, so
+every bench that holds the core (channel, latency, power, mirror, charge, noise)
+runs on it. The loop bench has to open VGK inside the core, so it keeps the
+schematic blocks and repeats the wire loads of the extraction.
+
+The extraction (`signoff extract signoff/core.toml core`, run on 2026-12-20)
+showed that the schematic's wire estimates were low by a factor of three to ten:
+
+| Net | Extracted (fF) | Estimated before (fF) |
+|---|---|---|
+| S | 128 | 20 |
+| LEG | 195 | 40 |
+| VGK | 84 | 15 |
+| VBNC | 83 | 30 |
+| SN | 26 | 10 |
+| CAP (besides the MIM) | 70 | 15 |
+
+Most of CAP's 70 fF is the met4 top plate over the met3 bottom plate, which Magic
+counts beside the MIM device. These loads moved the loop bench's phase margin by
+less than 0.1 deg and the charge residual by less than 0.02 fC in the runs recorded
+in doc/crossed_corners.md.
+
 ## Using it
 
 The project needs the sky130A PDK under `PDK_ROOT`, ngspice 45 built with its
-Icarus co-simulation library, Icarus Verilog, Python 3 with pytest and NumPy, and
-`signoff`, the sign-off command installed on these machines. signoff judges every
-row of the specification at every corner. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending.
+Icarus co-simulation library, Icarus Verilog, Magic and netgen, Python 3 with
+pytest, NumPy and gdstk, and `signoff`, the sign-off command installed on these
+machines. signoff judges every row of the specification at every corner. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
 
-    make typ     # the whole channel at typical: transistors plus the controller in d_cosim, prints the five codes
-    make test    # builds the controller, runs pytest and `signoff run` on every configuration in signoff/
+    make typ       # the whole channel at typical: transistors plus the controller in d_cosim, prints the five codes
+    make corners   # the same at the four corners, side by side, one ngspice thread each
+    make mc        # the same at typical over eight fixed-seed mismatch samples, with each sample's codes, step and error
+    make core      # draws the core, runs `signoff run signoff/core.toml`, reruns the core's benches at every corner
+    make test      # builds the controller and the core, runs pytest and `signoff run` on every configuration in signoff/
 
-`make corners` runs the channel bench at each of the four corners, `make logic`
-runs the controller's self-checking bench in Icarus, and `make tables` rebuilds
-the device tables in doc/tables/. `make mc`, `make core`, `make tester` and the
-model command are not written yet (see signoff/pending).
+`make logic` runs the controller's self-checking bench in Icarus, and `make
+tables` rebuilds the device tables in doc/tables/. `make tester` and the model
+command are not written yet (see signoff/pending). `JOBS` sets how many runs go
+side by side (all cores by default).
 
 ## Corners
 
@@ -132,9 +196,11 @@ model command are not written yet (see signoff/pending).
 | rtl/ | the controller (ctrl.sv), its d_cosim wrapper and the interval gate as kit cells (gate.sv) |
 | benches/ | ngspice decks, one a bench |
 | onarampstretch/ | Python: channel measurements, the noise estimate, device tables and photon times |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest files and the controller's Icarus bench |
-| doc/ | design review table, design failures, device tables |
+| layout/ | the core's drawing scripts (core.py, steer.py, with devices.py and tracks.py for placing and wiring) and plot.py, which rendered doc/plots/core_layout.png |
+| signoff/ | the sign-off configurations (onarampstretch.toml, core.toml), the locked limits and the pending list |
+| crossed/ | the crossed-corner configuration and its run scripts, outside CI |
+| tests/ | pytest files, the controller's Icarus bench and the planted faults |
+| doc/ | design review table, design failures, crossed corners, device tables and plots |
 
 ## Design notes
 
