@@ -8,7 +8,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout core logic typ corners mc tables test pytest signoff clean
+.PHONY: all rtl layout plots core logic typ corners mc tables test pytest signoff clean
 
 all: rtl layout
 
@@ -29,6 +29,10 @@ build/layout/steer.gds: layout/steer.py layout/devices.py analog/steer.spice
 
 build/layout/core.gds: layout/core.py layout/devices.py layout/tracks.py build/layout/steer.gds
 	$(PYTHON) layout/core.py
+
+# needs KLayout's Python module
+plots: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png --width 800
 
 # the drawn core: DRC, LVS and its own row, then the benches that hold it at every corner
 core: rtl layout
