@@ -81,6 +81,30 @@ amplifier, and the loop bench gives its stability. A circuit that adds a
 self-biased block or another feedback amplifier must add its own start-up or
 stability bench.
 
+## Mismatch
+
+`make mc` runs the whole channel at tt on the extracted core over eight mismatch
+samples with the fixed seeds 1 to 8, side by side, and prints each sample's figures.
+The table is that run of 2026-12-20 on this machine (nine runs at once on eight
+cores, 42 minutes of wall time).
+
+| Sample | 4.2 ns | 5.1 ns | 6.0 ns | 6.9 ns | 7.8 ns | Code step (ps) | Calibrated error (LSB) |
+|---|---|---|---|---|---|---|---|
+| nominal | 35 | 43 | 50 | 57 | 64 | 126.4 | 0.5 |
+| 1 | 36 | 43 | 50 | 57 | 64 | 125.7 | 0.375 |
+| 2 | 35 | 42 | 50 | 57 | 64 | 125.7 | 0.5 |
+| 3 | 35 | 42 | 49 | 56 | 63 | 127.5 | 0.1 |
+| 4 | 36 | 43 | 50 | 57 | 64 | 127.8 | 0.1 |
+| 5 | 35 | 43 | 50 | 57 | 64 | 125.3 | 0.45 |
+| 6 | 36 | 43 | 49 | 56 | 63 | 129.5 | 0.5 |
+| 7 | 35 | 42 | 49 | 56 | 63 | 125.4 | 0.4 |
+| 8 | 35 | 42 | 49 | 57 | 64 | 127.0 | 0.5 |
+
+Every sample gives five valid, rising codes. The code step spreads over 125.3 to
+129.5 ps (sigma 1.5 ps, 1.2 %), inside 112.5 to 137.5 ps, and the calibrated error
+stays at or below 0.5 LSB. The second photon moved the rundown by at most
+0.056 LSB in any sample and changed no code.
+
 ## Crossed corners
 
 The locked corners tie each process corner to one supply, temperature and
