@@ -33,39 +33,52 @@ CAP when a branch turns on. The current devices are long-channel units.
 
 ## Results
 
-Every figure below comes from the full sign-off run `signoff run
-signoff/onarampstretch.toml` of 2026-12-19 on this machine (the run named
-"full run" below), on the schematic with estimated wire loads. No block is drawn
-yet, so nothing here is extracted, and the Python model is not written yet.
+Every figure below comes from the CI run of 2026-12-20 on this machine: `bash
+.ci/run` in a clean clone of commit 59b42e3 with an empty HOME (the run named "CI
+run" below). There the core (runsrc, chgsrc, steer and the MIM capacitor) is its
+extracted layout, while rstmux, comp, the interval gate and the output buffers are
+schematics with estimated wire loads. signoff marks a row "on the schematic"
+whenever any cell of its bench is a schematic, so the From column says which
+netlist carries each figure. The Python model is not written yet.
 
 The five interval codes of that run:
 
 | Interval (ns) | 4.2 | 5.1 | 6.0 | 6.9 | 7.8 |
 |---|---|---|---|---|---|
-| tt | 35 | 42 | 49 | 57 | 64 |
-| ss_cold | 35 | 42 | 49 | 56 | 63 |
-| ss_hot | 35 | 42 | 49 | 57 | 64 |
-| ff_hot | 35 | 42 | 49 | 57 | 64 |
+| tt | 35 | 43 | 50 | 57 | 64 |
+| ss_cold | 36 | 43 | 50 | 57 | 64 |
+| ss_hot | 36 | 43 | 50 | 57 | 64 |
+| ff_hot | 35 | 43 | 50 | 57 | 64 |
 
 | Row | Limit | Result (worst, where) | From | Status |
 |---|---|---|---|---|
-| function_typ, function | 5 valid, rising codes | 5 at every corner | schematic | met |
-| code_step | 112.5 to 137.5 ps | 125.9 to 127.6 ps (ss_cold) | schematic | met on the schematic; the row asks for the extracted core, which is not drawn yet |
-| calibrated_error | at most 1 LSB | 0.35 to 0.5 LSB (tt) | schematic | met |
-| ratio_sigma | at most 1.5 % | 1.09 % (tt, 30 samples) | schematic | met |
-| latency | at most 320 ns | 277.2 ns (ss_hot) | schematic | met |
-| timing_noise | at most 40 ps | 14.5 ps (tt, 85 C) | schematic, estimate from .noise | met |
-| timing_noise_stretch | at most 20 ps | 14.5 ps (tt, 85 C) | schematic, estimate from .noise | met (stretch) |
-| analog_power | at most 1.6 mW | 0.357 mW (tt) | schematic | met |
-| stability | at least 60 deg | 83.6 deg (ss_cold) | schematic | met |
+| function_typ, function | 5 valid, rising codes | 5 at every corner | extracted core | met |
+| code_step | 112.5 to 137.5 ps | 125.9 to 127.5 ps (ss_cold) | extracted core | met |
+| calibrated_error | at most 1 LSB | 0.1 to 0.5 LSB (tt, ff_hot) | extracted core | met |
+| ratio_sigma | at most 1.5 % | 0.86 % (tt, 30 samples) | extracted core | met |
+| latency | at most 320 ns | 281.2 ns (ss_hot) | extracted core | met |
+| timing_noise | at most 40 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met |
+| timing_noise_stretch | at most 20 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met (stretch) |
+| analog_power | at most 1.6 mW | 0.358 mW (tt) | extracted core | met |
+| stability | at least 60 deg | 83.6 deg (ss_cold) | schematic blocks with the extracted wire loads | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | capture_offset (own) | 0 to 0.15 ns | 0.029 to 0.056 ns | schematic kit cells | met |
-| charge_residual (own) | at most 1 fC | 0.22 fC (ss_hot) | schematic | met |
-| idle_leakage (own) | at most 2 nA | 0.0034 nA (ff_hot) | schematic | met |
-| second_photon (own) | 0 codes | 1 code (ss_hot) | schematic | open, see signoff/pending |
+| charge_residual (own) | at most 1 fC | 0.235 fC (ss_hot) | extracted core | met |
+| idle_leakage (own) | at most 2 nA | 0.014 nA (ff_hot) | extracted core | met |
+| second_photon (own) | at most 0.1 LSB | 0.005 LSB (ss_hot), no code changed | extracted core | met |
+| comparator_delay (own) | at most 15 ns | 8.66 ns (ss_hot) | schematic | met |
+| comparator_hysteresis (own) | at least 5 mV | 10.7 mV (ss_cold) | schematic | met |
+| reset_settling (own) | at most 12 ns | 8.62 ns (ss_hot) | schematic | met |
+| follower_error (own) | at most 2 mV | 0.33 mV (ss_cold) | schematic | met |
 | controller_power, route_violations, setup_slack, hold_slack | | not measured | | open, no flow yet |
 | inl, dnl, model_agreement | | not measured | | open, no model yet |
 | power_mw (goal) | at most 1.6 mW | not measured | | open, needs the controller's power |
+
+signoff/core.toml judged the drawn core in the same CI run: zero DRC errors, an
+LVS match, the charge row at every corner on the extracted netlist, and the planted
+layout slip caught. Its verdict was SIGNOFF PASS. The verdict of
+signoff/onarampstretch.toml was SIGNOFF OPEN, because the flow and model rows and
+the power goal are not measured yet.
 
 The ideal-quantiser case of the calibration (gain within 10 %, every phase) gives
 0.675 LSB at worst, against the 0.66 LSB that the design review allots it. That
@@ -251,18 +264,23 @@ which is 0.04 LSB.
 
 ## Run times
 
-CPU time of each bench at tt on one thread, read from the same full run (eight
-runs at once on eight cores), against the budget of the plan:
+The CI run took 31.0 minutes of wall time and 144 CPU-minutes on eight cores.
+Nearly all of it is the channel bench, whose four corners ran side by side for
+about 29 minutes each once the short benches had finished. On the extracted core
+the channel and charge benches take about twice their schematic time, because the
+extraction holds every finger and every dummy as its own device (229 devices
+against about 130). That is well over the plan's budget of 8 minutes for one
+channel run, and the bench's time limit is raised to 90 minutes to leave room on a
+busy machine.
 
-| Bench | Time | Budget |
+| Run | Time | Where it was read |
 |---|---|---|
-| channel | 7.3 min | 8 min |
-| latency | 42 s | 1.5 min |
-| power | 3.5 min | 2 min (over) |
-| mirror | under 1 s a sample | |
-| noise | 2 s a temperature | |
-| loop | 1 s | |
-| gate | 13 s | |
-| charge | 9 s | |
+| CI run, whole | 31.0 min wall, 144 CPU-min | `/usr/bin/time` around `.ci/run` |
+| CI run, signoff/core.toml | about 1.5 min wall | its log |
+| channel, tt, extracted core, nine runs on eight cores | 35 CPU-min a run | `make mc` of 2026-12-20 (42 min wall) |
+| channel, ss_hot, schematic, under load | 19.5 CPU-min | `signoff sim` of 2026-12-20, before the core was drawn |
+| charge, tt | 40 s extracted, 19 s schematic | `signoff sim` of 2026-12-20, two runs side by side |
+| short benches at the crossed corners | 3 s (mirror) to 155 s (latency) | doc/crossed_corners.md |
 
-The whole `signoff run` took 7.6 minutes of wall time on eight cores.
+The earlier figures of this README (7.6 minutes for a full run, 7.3 minutes for
+one channel run) came from a working tree on the schematic and no longer hold.

@@ -125,3 +125,13 @@ below its met4 strap, and in steer MNKD's drain bar reached the VDDA strap with 
 via2. The spine now reaches the strap, and the via2s were added. Short gates with
 several fingers get their contacts on alternate sides from Magic's generator, so
 layout/devices.py now refuses such a device rather than join only one side.
+
+## Channel bench timed out on the extracted core
+
+The first mismatch run on the extracted core lost its first six samples to
+signoff's 30-minute limit on a run, with nine runs sharing eight cores. The
+extraction keeps every finger and every shorted dummy as a device (229 against
+about 130 in the schematic), which doubles the charge and channel benches' CPU
+time. The channel bench now has a 90-minute limit. The run itself is still about
+four times the plan's 8-minute budget, so the device count of the drawn core (fewer
+and wider fingers, fewer dummies) is where the time can be won back.
