@@ -16,7 +16,7 @@ Xchgsrc vdda 0 vbn leg s vgka chgsrc
 Xsteer vdda 0 chg run s sn vgkb vbnc cap steer
 XCMIM cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
-* Wire loads as Magic extracts them from the drawn core. The loop has to be opened
+* Wire loads of the drawn core, from signoff extract of 2026-12-20. The loop is opened
 * inside the core, so this bench keeps the schematic blocks and repeats the loads.
 Cwire_cap cap 0 70f
 Cwire_s s 0 128f

@@ -114,15 +114,6 @@ def tap_strip(cell, x0, y0, x1, y1, kind, contacts=None):
             rect(cell, cut, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
 
 
-def tap_ring(cell, x0, y0, x1, y1, kind, width=0.6):
-    """A guard ring whose outer edge is the box given."""
-    corner = width + 0.2
-    tap_strip(cell, x0, y0, x1, y0 + width, kind, contacts=corner)
-    tap_strip(cell, x0, y1 - width, x1, y1, kind, contacts=corner)
-    tap_strip(cell, x0, y0, x0 + width, y1, kind, contacts=corner)
-    tap_strip(cell, x1 - width, y0, x1, y1, kind, contacts=corner)
-
-
 # device generation
 
 def device_name(kind, params):

@@ -201,11 +201,8 @@ class Floor:
                 dv.tap_strip(self.cell, x, bottom[1], x + 0.6, top[2], kind, contacts=1.2)
             self.ring_boxes.append((x0, bottom[1], x1, top[2], kind))
 
-    def spines(self, order, x0, reach=None):
-        """One met3 spine per net, left to right in `order`; tracks and rails run to it.
-
-        `reach` gives more heights that a spine must span ({net: [y]}).
-        """
+    def spines(self, order, x0):
+        """One met3 spine per net, left to right in `order`; tracks and rails run to it."""
         cell = self.cell
         self.spine_x, self.spine_span = {}, {}
         x = x0
@@ -215,12 +212,10 @@ class Floor:
             self.spine_x[net] = x
             x += width / 2 + 0.6
         self.x_end = x
-        reach = reach or {}
         for net in order:
             sx = self.spine_x[net]
             ys = [y for y, _ in self.tracks.get(net, [])]
             ys += [(y0 + y1) / 2 for name, y0, y1, _ in self.rails if name == net]
-            ys += reach.get(net, [])
             if not ys:
                 continue
             width = POWER_SPINE if net in POWER else SPINE
