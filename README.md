@@ -276,6 +276,7 @@ busy machine.
 | Run | Time | Where it was read |
 |---|---|---|
 | CI run, whole | 31.0 min wall, 144 CPU-min | `/usr/bin/time` around `.ci/run` |
+| second clean-clone CI run, of 52c787b, same figures to the last digit | 35.1 min wall, 169 CPU-min | `/usr/bin/time` around `.ci/run` |
 | CI run, signoff/core.toml | about 1.5 min wall | its log |
 | channel, tt, extracted core, nine runs on eight cores | 35 CPU-min a run | `make mc` of 2026-12-20 (42 min wall) |
 | channel, ss_hot, schematic, under load | 19.5 CPU-min | `signoff sim` of 2026-12-20, before the core was drawn |
