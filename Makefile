@@ -8,7 +8,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout plots core logic typ corners mc tables test pytest signoff clean
+.PHONY: all rtl layout plots core logic typ corners mc tester tables test pytest signoff clean
 
 all: rtl layout
 
@@ -22,17 +22,26 @@ build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/gate.gds
 
 build/layout/steer.gds: layout/steer.py layout/devices.py analog/steer.spice
 	$(PYTHON) layout/steer.py
+
+build/layout/gate.gds: layout/gate.py layout/steer.py analog/gate.spice
+	$(PYTHON) layout/gate.py
 
 build/layout/core.gds: layout/core.py layout/devices.py layout/tracks.py build/layout/steer.gds
 	$(PYTHON) layout/core.py
 
 # needs KLayout's Python module
+# RUN names the signoff out folder that the datasheet's curves come from
+RUN ?= build/signoff/onarampstretch
+
+# layouts need KLayout's Python module, curves need matplotlib
 plots: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png --width 800
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/gate.gds doc/plots/gate_layout.png --width 800
+	$(PYTHON) -m onarampstretch.datasheet_plots $(RUN) --out doc/plots
 
 # the drawn core: DRC, LVS and its own row, then the benches that hold it at every corner
 core: rtl layout
@@ -41,6 +50,11 @@ core: rtl layout
 
 logic: build/rtl/ctrl_tb.vvp
 	vvp -n $<
+
+# the controller through the stock OpenROAD flow, then its timing at the slow and fast corners and its power
+.PHONY: flow
+flow:
+	bash flow/run.sh
 
 benches/power_photons.inc: onarampstretch/photons.py
 	$(PYTHON) -m onarampstretch.photons > $@
@@ -59,6 +73,14 @@ mc: rtl
 	  figures=$$(SIGNOFF_DIR=$$run $(PYTHON) -m onarampstretch.channel_post) || exit 1; \
 	  echo "$${run##*/}:" $$(echo "$$figures" | grep -E '^(code_[1-5]|code_step_ps|cal_error_lsb) '); \
 	done
+
+# test mode at tt: two calibration decks and four code-density decks (batches 0 to 5 of
+# benches/tester.sp) side by side, then gain, offset, TDO, ATEST and the model's code density
+MODEL_PARAMS ?= build/model/tt/spec/model/tt/model_params.json
+
+tester: rtl layout
+	$(SIGNOFF) sim tester/tester.toml tester --corner tt --at batch=0,1,2,3,4,5 -j $(JOBS) --out build/sim/tester_tt
+	$(PYTHON) -m onarampstretch.tester build/sim/tester_tt --model-params $(MODEL_PARAMS)
 
 tables:
 	$(PYTHON) -m onarampstretch.device_tables

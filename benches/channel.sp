@@ -2,9 +2,12 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* A charge tolerance of 0.1 pC a step halves the run time. Against the default it
-* moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
-.option chgtol=1e-13
+* Tolerances for a whole-channel run, each tried on two conversions at tt against
+* reltol 1e-4 and the default charge tolerance. A charge tolerance of 0.1 pC a step
+* halves the run time, and reltol 1e-3 halves it again. Together they move every
+* rundown by about 1.2 ns (an offset, 0.3 LSB) and the difference of two rundowns by
+* under 0.02 ns. KLU gives the same waveforms a quarter faster than the default solver.
+.option chgtol=1e-13 reltol=1e-3 klu
 
 * Conversion slots from 40 ns on, each a whole number of clock periods long and
 * sized for 1.1 times the nominal rundown plus 70 ns. In slot j the stopping

@@ -13,7 +13,8 @@ xclk_driver clk_source 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 xphoton_driver photon_source 0 0 vddd vddd photon sky130_fd_sc_hd__buf_2
 xarm_driver arm_source 0 0 vddd vddd arm sky130_fd_sc_hd__buf_1
 
-xdut vddd 0 photon clk arm chg run rst start stop gate
+* TSTART, TMODE and HOLD tied low: normal mode
+xdut vddd 0 photon 0 0 clk arm 0 chg run rst start stop gate
 
 * analog switch drivers, two inverter inputs and 10 fF of wire each
 xchg_load1 chg 0 0 vddd vddd chg_load1 sky130_fd_sc_hd__inv_1
@@ -43,13 +44,14 @@ let step = 0
 * Bisect the photon delay. lo is always captured by the 6 ns edge, so CHG has ended by
 * 11.5 ns, and hi is always missed, so CHG is still high then. CHG must be high at 9.5 ns
 * in every run. Each plot is destroyed after use, so a failed measure finds no stale
-* value and stops the run.
+* value and stops the run. Each run goes 0.1 ns past its last measure, because ngspice
+* can stop a hair short of its end time and then fails a measure at exactly that time.
 set sound = 1
 while step < 9
   let x = (lo + hi) / 2
   let delay = edge - 3e-11 + x
   alter @vphoton[pulse] = [ 0 $&swing $&delay 6e-11 6e-11 1e-9 1e-7 ]
-  tran 20p 11.5n
+  tran 20p 11.6n
   meas tran clk_edge when v(clk)=$&half rise=2
   meas tran photon_edge when v(photon)=$&half rise=1
   meas tran chg_before find v(chg) at=9.5n

@@ -2,9 +2,12 @@ Latency: photon exactly on a clock edge, the longest interval
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* A charge tolerance of 0.1 pC a step halves the run time. Against the default it
-* moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
-.option chgtol=1e-13
+* Tolerances for a whole-channel run, each tried on two conversions at tt against
+* reltol 1e-4 and the default charge tolerance. A charge tolerance of 0.1 pC a step
+* halves the run time, and reltol 1e-3 halves it again. Together they move every
+* rundown by about 1.2 ns (an offset, 0.3 LSB) and the difference of two rundowns by
+* under 0.02 ns. KLU gives the same waveforms a quarter faster than the default solver.
+.option chgtol=1e-13 reltol=1e-3 klu
 
 * The clock source crosses half supply at 45.025 ns. A photon on that edge is
 * missed by it (capture offset above zero), so the charge runs 8 ns plus s.
@@ -14,8 +17,11 @@ Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
 .control
-save v(photon) v(valid) v(ovf) v(vdda)
+save v(photon) v(valid) v(ovf) v(vdda) v(clk) v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp)
 tran 10p 420n 0 250p
+
+* waveform of the conversion for the datasheet
+wrdata conversion.txt v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp) v(clk)
 meas tran supply find v(vdda) at=30n
 let half = supply/2
 let photon_at = -1

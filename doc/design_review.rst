@@ -25,9 +25,8 @@ run or test that covers it. Later cases found by reading the plan are added at t
        flip-flop in clear from RESET until it re-arms, and RST and RUN come from
        the gate flip-flops alone.
      - channel bench, the two 6.0 ns repeats with a second photon
-       (second_photon row, open at ss_hot for a numerical reason given in
-       signoff/pending); the controller's Icarus bench raises START again
-       during every fifth conversion
+       (second_photon row); the controller's Icarus bench raises START again
+       during every fifth conversion and photons during BUSY
    * - 2
      - The capture offset s is zero in RTL but 0.35 to 0.55 ns in kit cells, so
        the 4.2 ns photon was stopped by the third edge (code 66, no longer rising)
@@ -76,7 +75,7 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - medium
      - The model bench reruns only the five intervals, and each bench has a CPU
        budget on one thread.
-     - CPU times in the README (the model is not built yet)
+     - model bench (five intervals only), CPU times in the README
    * - 8
      - The drawn core's DRC and LVS were thought unjudgeable with only a models
        configuration locked.
@@ -95,7 +94,11 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - The gate row must be judged on the routed gate (clock tree, port buffers
        and extracted wires) from the CLK and PHOTON pins, with the replica matched
        to those paths and the same 0 to 0.15 ns limits.
-     - not built yet: the flow does not exist, so the row is on signoff/pending
+     - The gate is placed and wired by layout/gate.py, one row of kit cells
+       with no clock tree between the pins and its flip-flops, and its DRC and
+       LVS are judged in signoff/gate.toml. The gate bench runs on its extracted
+       netlist from the PHOTON and CLK pins in both configurations
+       (capture_offset). The controller alone goes through the flow.
    * - 10
      - The second-photon row compared codes. At ss_hot the 6.0 ns repeat with a
        photon 100 ns into RUNDOWN ran down 0.25 ns (0.06 LSB) longer, from the
@@ -136,3 +139,13 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - low
      - Every time in the README names the run that made it.
      - README, run times
+   * - 14
+     - The model took its gain from the mirror's DC ratio, 32.03 to 32.06 over the
+       corners. The code step of 125.9 to 127.6 ps implies a transient ratio of
+       31.35 to 31.78, so the model would have disagreed with the transistors by
+       up to 2 %, about 1.3 codes at code 64.
+     - medium
+     - The model takes the charge slope from a transient charge of the core and
+       the rundown current from the transient slope of CAP during a rundown, both
+       at the corner it models.
+     - model bench (model_agreement at every corner); tests/test_model.py

@@ -19,10 +19,11 @@ REPEAT_SLOTS = (13, 14)
 SINGLE_SLOTS = range(0, 13)
 REPEAT_OF = 10
 
-# The photon and clock reach their pins through matched buffers, so the measured
-# interval tracks the scheduled one to a few ps. A whole clock period off means
-# the gate caught the photon with another edge, which is a conversion failure.
-MATCH_NS = 0.03
+# The photon and clock reach their pins through equal buffers. The drawn gate loads
+# CLK with more wire than PHOTON, which makes the interval at the pins 30 to 40 ps
+# longer than scheduled, the same in every slot. A whole clock period off means the
+# gate caught the photon with another edge, which is a conversion failure.
+MATCH_NS = 0.06
 OTHER_EDGE_NS = 0.5
 
 

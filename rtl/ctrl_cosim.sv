@@ -3,10 +3,10 @@
 
 module ctrl_cosim (
     input  wire [6:0]  inputs,
-    output wire [11:0] outputs
+    output wire [13:0] outputs
 );
 
-  logic       arm, valid, busy, ovf, tdo;
+  logic       arm, hold, tmode, valid, busy, ovf, tdo;
   logic [6:0] code;
 
   ctrl controller (
@@ -18,6 +18,8 @@ module ctrl_cosim (
       .test  (inputs[5]),
       .tstart(inputs[6]),
       .arm   (arm),
+      .hold  (hold),
+      .tmode (tmode),
       .code  (code),
       .valid (valid),
       .busy  (busy),
@@ -25,6 +27,6 @@ module ctrl_cosim (
       .tdo   (tdo)
   );
 
-  assign outputs = {tdo, ovf, busy, valid, code, arm};
+  assign outputs = {tdo, ovf, busy, valid, code, tmode, hold, arm};
 
 endmodule

@@ -1,19 +1,25 @@
-// Interval gate. A photon edge sets the start flip-flop (D tied high), which turns CHG on
-// and RST off at once. FF1 samples START on CLK delayed by a replica of the photon-to-START
-// path and FF2 samples FF1 on CLK, so STOP rises on the second CLK edge after the photon
-// and ends CHARGE. ARM low clears every flip-flop here, the replica included.
+// Interval gate. A start edge sets the start flip-flop (D tied high), which turns CHG on
+// and RST off at once. The start edge is PHOTON, or TSTART when TMODE is high (test mode).
+// FF1 samples START on CLK delayed by a replica of the start-to-START path and FF2 samples
+// FF1 on CLK, so STOP rises on the second CLK edge after the start edge and ends CHARGE.
+// RUN follows STOP unless HOLD is high, which keeps CAP at its peak for ATEST in test mode.
+// ARM low clears every flip-flop here, the replica included.
 //
 // The netlist is drawn by hand in kit cells and must reach layout as it stands, because the
-// capture offset is set by the replica's delays. analog/gate.spice holds the same instances
-// for the benches, so keep the two files in step. Note that in a zero-delay simulation the
-// replica clears itself on the same edge that sets it, FF1 never clocks and STOP never
-// rises (the kit's Verilog models carry zero delays), so logic benches need SDF delays or
-// a behavioural stand-in.
+// capture offset is set by the replica's delays. The start mux has a twin in the replica
+// path with CLK on both inputs, so the two paths stay equal in either mode. TMODE may only
+// change while ARM is low. analog/gate.spice holds the same instances for the benches, so
+// keep the two files in step. Note that in a zero-delay simulation the replica clears itself
+// on the same edge that sets it, FF1 never clocks and STOP never rises (the kit's Verilog
+// models carry zero delays), so logic benches need SDF delays or a behavioural stand-in.
 
 module gate (
     input  logic PHOTON,
+    input  logic TSTART,
+    input  logic TMODE,
     input  logic CLK,
     input  logic ARM,
+    input  logic HOLD,
     output logic CHG,
     output logic RUN,
     output logic RST,
@@ -22,8 +28,10 @@ module gate (
 );
 
   (* keep *) wire high;
+  (* keep *) wire start_edge;
   (* keep *) wire start_q;
   (* keep *) wire tie_low;
+  (* keep *) wire clk_muxed;
   (* keep *) wire clk_replica;
   (* keep *) wire clk_late;
   (* keep *) wire replica_reset_b;
@@ -35,8 +43,15 @@ module gate (
       .LO(tie_low)
   );
 
+  (* keep *) sky130_fd_sc_hd__mux2_1 start_mux (
+      .A0(PHOTON),
+      .A1(TSTART),
+      .S(TMODE),
+      .X(start_edge)
+  );
+
   (* keep *) sky130_fd_sc_hd__dfrtp_1 start_ff (
-      .CLK(PHOTON),
+      .CLK(start_edge),
       .D(high),
       .RESET_B(ARM),
       .Q(start_q)
@@ -49,17 +64,25 @@ module gate (
       .X(START)
   );
 
-  // Replica of the photon path. It clears itself while the delayed CLK is high, so its Q
-  // gives FF1 one rising edge per CLK edge through the same CLK to Q arc as START.
+  // Replica of the start path, mux included. It clears itself while the delayed CLK is
+  // high, so its Q gives FF1 one rising edge per CLK edge through the same mux and CLK to Q
+  // arcs as START. The delay takes the muxed CLK too, which keeps the clear pulse's width.
+  (* keep *) sky130_fd_sc_hd__mux2_1 replica_mux (
+      .A0(CLK),
+      .A1(CLK),
+      .S(TMODE),
+      .X(clk_muxed)
+  );
+
   (* keep *) sky130_fd_sc_hd__dfrtp_1 replica_ff (
-      .CLK(CLK),
+      .CLK(clk_muxed),
       .D(high),
       .RESET_B(replica_reset_b),
       .Q(clk_replica)
   );
 
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 replica_delay (
-      .A(CLK),
+      .A(clk_muxed),
       .X(clk_late)
   );
 
@@ -96,8 +119,10 @@ module gate (
       .Y(RST)
   );
 
-  (* keep *) sky130_fd_sc_hd__buf_1 run_buf (
-      .A(STOP),
+  // HOLD high keeps the rundown off after STOP
+  (* keep *) sky130_fd_sc_hd__and2b_1 run_and (
+      .A_N(HOLD),
+      .B(STOP),
       .X(RUN)
   );
 

@@ -1,0 +1,114 @@
+Model deck, noise: comparator, charge and rundown source noise on CAP, as the noise bench
+
+* supplies and reference current
+Vdda vdda 0 {vdd}
+Iref vdda iref 12.5u
+
+* VREF as in the channel bench; bench resistors are noiseless
+Vref vref_src 0 0.5
+Rref vref_src vref 200 noisy=0
+Cref vref 0 20p
+
+* static logic levels, set from the control block
+Vchg chg_src 0 0
+Rchg chg_src chg 1k noisy=0
+Vrun run_src 0 0
+Rrun run_src run 1k noisy=0
+Vrst rst_src 0 0
+Rrst rst_src rst 1k noisy=0
+Vtest test_src 0 0
+Rtest test_src test 1k noisy=0
+
+* CAP held by a source whose current is sensed (1 V/A at isense). Lhold is a
+* short for the noise runs and is raised to 100 H to measure CAP's capacitance.
+Vhold hold 0 dc 0.5 ac 1
+Vsense hold sense 0
+Lhold sense cap 1f
+Hsense isense 0 Vsense 1
+Iprobe 0 cap dc 0 ac 1
+
+* channel
+Xcore vdda 0 iref chg run cap vbn vbnc core
+Xreset vdda 0 cap vref rst test vbn atest rstmux
+Xcomp vdda 0 cap vref vbn cmp comp
+
+* loads
+Ccmp cmp 0 10f
+Catest atest 0 2p
+Cvbn vbn 0 50f
+Cvbnc vbnc 0 50f
+
+* temperature of the run, for kT/C
+Btemp temp_node 0 v=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* supply level for the logic sources, and the temperature
+op
+let vdd_level = v(vdda)
+set vdd_level = $&vdd_level
+let temp_c = v(temp_node)
+set temp_c = $&temp_c
+
+* idle, charge and rundown currents into CAP at mid swing
+alter vhold = 0.75
+op
+let idle_a = i(vsense)
+set idle_a = $&idle_a
+alter vchg = $vdd_level
+op
+let charge_a = $idle_a - i(vsense)
+set charge_a = $&charge_a
+alter vchg = 0
+alter vrun = $vdd_level
+op
+let rundown_a = i(vsense) - $idle_a
+set rundown_a = $&rundown_a
+alter vrun = 0
+
+* CAP's capacitance while charging, from its admittance at 10 MHz
+alter vchg = $vdd_level
+alter lhold = 100
+ac lin 1 10meg 10meg
+let cap_f = imag(1 / v(cap)) / (2 * pi * 10e6)
+set cap_f = $&cap_f
+alter lhold = 1f
+alter vchg = 0
+
+* comparator at its trip point, preamp output over the input
+alter vhold = 0.5
+noise v(xcomp.pre_p, xcomp.pre_n) vhold dec 20 1k 10g
+setplot previous
+wrdata noise_cmp.txt onoise_spectrum inoise_spectrum
+
+* charge source at both ends of the charge swing
+alter vchg = $vdd_level
+alter vhold = 0.5
+noise v(isense) vhold dec 20 1k 10g
+setplot previous
+wrdata noise_chg_low.txt onoise_spectrum
+alter vhold = 1.05
+noise v(isense) vhold dec 20 1k 10g
+setplot previous
+wrdata noise_chg_high.txt onoise_spectrum
+alter vchg = 0
+
+* rundown source at both ends of the rundown
+alter vrun = $vdd_level
+alter vhold = 1.05
+noise v(isense) vhold dec 20 1k 10g
+setplot previous
+wrdata noise_run_high.txt onoise_spectrum
+alter vhold = 0.5
+noise v(isense) vhold dec 20 1k 10g
+setplot previous
+wrdata noise_run_low.txt onoise_spectrum
+
+echo "cap_f = $cap_f" > noise_scalars.txt
+echo "charge_a = $charge_a" >> noise_scalars.txt
+echo "rundown_a = $rundown_a" >> noise_scalars.txt
+echo "temp_c = $temp_c" >> noise_scalars.txt
+.endc
+.end

@@ -1,0 +1,103 @@
+# onarampstretch datasheet
+
+onarampstretch is a dual-slope time-to-amplitude converter for SKY130, the
+fine-time interpolator of one SPAD fluorescence-lifetime channel. A photon edge
+starts a 100 uA charge of a 1.5 pF MIM capacitor from a 0.5 V reset level, and the
+second rising edge of the 250 MHz clock after it stops the charge, so the charged
+interval T lies between 4 and 8 ns. The capacitor is then run down at 3.125 uA
+(I/32) while the controller counts clock cycles, which stretches T by 32 and gives
+a raw code of about 35 to 64 in steps of 125 ps. The code is valid within 320 ns of
+the photon. Both currents mirror from one 12.5 uA reference, so the gain depends
+on the current ratio and the clock period only, and a two-point calibration
+removes the rest. A test mode gives a production tester the start edge, the
+capacitor voltage and the raw count.
+
+## Block diagram
+
+```
+ IREF ─►[runsrc]──VBN,VBNC (to a second channel)
+           │ leg 12.5 uA
+           ▼
+        [chgsrc]── S (100 uA, always flowing) ─┐
+                                               ▼
+ PHOTON,TSTART,CLK ─►[gate]── CHG,RUN ────►[steer]──► CAP ══ 1.5 pF MIM ══ VSS
+                       ▲  └─ RST ─┐ SN (3.125 uA) ─┘    │
+      ARM,HOLD,TMODE   │          └─────────[rstmux] reset switch ── VREF
+                       │                         └─ follower + mux ──► ATEST
+ CLK,TEST,TSTART,RST_N ─[ctrl]◄── CMP ──[comp] (CAP against VREF)
+                          └──► CODE[6:0], VALID, BUSY, OVF, TDO
+```
+
+runsrc, chgsrc, steer and the MIM capacitor form the drawn core. The interval
+gate is thirteen kit standard cells placed and wired by a script, with no clock
+tree between the CLK and PHOTON pins and its flip-flops. The controller is
+synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | analog and logic supplies, common ground |
+| IREF | in | 12.5 uA reference current, sunk by an nMOS diode |
+| VREF | in | 0.5 V reset level, from a source of 200 ohm or less |
+| CLK | in | 250 MHz clock |
+| PHOTON | in | photon edge, rising |
+| RST_N | in | asynchronous reset, active low |
+| TEST | in | test mode, taken at the next RESET state |
+| TSTART | in | the tester's start edge in test mode; CAP is held while it stays high |
+| CODE[6:0] | out | raw count |
+| VALID | out | one-cycle strobe of a new code |
+| BUSY | out | conversion in progress |
+| OVF | out | conversion timed out at count 127 |
+| TDO | out | raw count in test mode, most significant bit first, one bit a clock from VALID |
+| ATEST | out | CAP through the test follower, in test mode |
+| VBN, VBNC | out | rundown gate biases, for a second channel |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.71 | 1.8 | 1.89 | V |
+| Temperature | 0 | 27 | 85 | C |
+| IREF | | 12.5 | | uA |
+| VREF | | 0.5 | | V |
+| CLK frequency | | 250 | | MHz |
+| Photon rate | | | 1 | MS/s (for the power figure) |
+
+The four corners of every result below are tt (1.8 V, 27 C), ss_cold (1.71 V,
+0 C, low MIM), ss_hot (1.71 V, 85 C, low MIM) and ff_hot (1.89 V, 85 C, high MIM).
+
+## Operation
+
+| State | CHG | RUN | RST | Leaves when |
+|---|---|---|---|---|
+| IDLE | dump | dump | on | a photon edge arrives while armed |
+| CHARGE | CAP | dump | off | the second rising CLK edge after the photon |
+| RUNDOWN | dump | CAP | off | the synchronised CMP falls after having risen, or the count reaches 127 (OVF) |
+| RESET | dump | dump | on | four cycles have passed |
+
+A photon during CHARGE, RUNDOWN or RESET changes nothing, because the gate's
+flip-flops are held in clear from RESET until the controller re-arms. The raw
+count carries a constant offset from the comparator and the two-stage
+synchroniser, which the calibration removes with the gain.
+
+In test mode (TEST high at a RESET state) TSTART replaces PHOTON as the start
+edge. After the charge, the controller holds CAP at its peak with RUN off, and the
+test follower shows it on ATEST, until TSTART falls. The rundown and count then
+follow as in normal mode, and the count is shifted out on TDO from the VALID
+cycle on. `make tester` plays the production procedure on transistors: two known
+TSTART delays give gain and offset, TDO is compared with CODE, a short code-density
+run follows on transistors, and the full one on the model with the measured gain
+and offset.
+
+## Results
+
+RESULTS_TABLE
+
+## Curves
+
+CURVES
+
+## Limitations
+
+LIMITATIONS
