@@ -42,6 +42,8 @@ plots: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png --width 800
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/gate.gds doc/plots/gate_layout.png --width 800
 	$(PYTHON) -m onarampstretch.datasheet_plots $(RUN) --out doc/plots
+	$(PYTHON) -m onarampstretch.model --corner ss --params $(RUN)/spec/model/ss_cold/model_params.json \
+	  --params $(RUN)/spec/model/ss_hot/model_params.json --plot doc/plots/model_inl_dnl.png
 
 # the drawn core: DRC, LVS and its own row, then the benches that hold it at every corner
 core: rtl layout
@@ -78,7 +80,11 @@ mc: rtl
 # benches/tester.sp) side by side, then gain, offset, TDO, ATEST and the model's code density
 MODEL_PARAMS ?= build/model/tt/spec/model/tt/model_params.json
 
-tester: rtl layout
+# the model bench at tt, when no parameter file is given
+build/model/tt/spec/model/tt/model_params.json:
+	$(PYTHON) -m onarampstretch.model --corner tt --events 100000 --out build/model --no-plot
+
+tester: rtl layout $(MODEL_PARAMS)
 	$(SIGNOFF) sim tester/tester.toml tester --corner tt --at batch=0,1,2,3,4,5 -j $(JOBS) --out build/sim/tester_tt
 	$(PYTHON) -m onarampstretch.tester build/sim/tester_tt --model-params $(MODEL_PARAMS)
 

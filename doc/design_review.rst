@@ -149,3 +149,14 @@ run or test that covers it. Later cases found by reading the plan are added at t
        the rundown current from the transient slope of CAP during a rundown, both
        at the corner it models.
      - model bench (model_agreement at every corner); tests/test_model.py
+   * - 15
+     - On the first drawing of the gate, CLK, the replica's nets and the shared tie
+       net ran in one met3 channel beside the start path. The extraction moved
+       the start delay by 90 to 124 ps with the photon's phase, a second photon on
+       a clock edge moved the rundown by 0.41 LSB at tt, and the calibrated error
+       reached 1.0 LSB. The charge row, on the core alone, could not see it.
+     - high
+     - CLK has a track to itself, each flip-flop its own tie cell, and the start
+       path its own tracks one empty track from the replica's.
+     - channel bench on the extracted gate (second_photon, calibrated_error);
+       the model's 31 charges one 125 ps step apart (inl, dnl)

@@ -51,8 +51,11 @@ SITES = {"conb_1": 3, "dfrtp_1": 20, "mux2_1": 9, "and2b_1": 6, "buf_1": 3, "buf
 
 # Row order. The two muxes sit side by side at the west edge, so that PHOTON and CLK
 # reach the start flip-flop and its replica over wires of the same length.
-ROW = ["tap", "start_mux", "replica_mux", "tap", "tie", "start_ff", "tap", "replica_ff", "tap", "replica_delay",
-       "replica_clear", "tap", "ff1", "tap", "ff2", "tap", "start_buffer", "chg_and", "rst_inv", "run_and", "tap"]
+ROW = ["tap", "start_mux", "replica_mux", "tap", "tie_start", "start_ff", "start_buffer", "tap", "tie_replica",
+       "replica_ff", "tap", "replica_delay", "replica_clear", "tap", "ff1", "tap", "ff2", "tap", "chg_and", "rst_inv",
+       "run_and", "tap"]
+# nets of the start path, kept on tracks of their own away from the clock and the replica
+START_PATH = ["start_high", "start_edge", "start_q", "START"]
 
 
 def read_schematic():
@@ -84,17 +87,26 @@ def read_schematic():
 
 
 def assign(spans):
-    """Left-edge assignment of met3 tracks: {net: y}."""
-    ends, result = [], {}
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for n, end in enumerate(ends):
-            if x0 - 0.17 > end + 0.17 + 0.3:
-                ends[n] = x1
-                result[net] = TRACK_BASE + n * TRACK_PITCH
-                break
-        else:
-            ends.append(x1)
-            result[net] = TRACK_BASE + (len(ends) - 1) * TRACK_PITCH
+    """Met3 tracks {net: y}: CLK alone next to the row, then the other nets, then the start path."""
+    # CLK takes the lowest track with the one above it left empty. On a shared channel
+    # its edges coupled 3 fF into start_q and moved the start delay by 90 ps with the
+    # photon's phase. The start path sits above the rest, one empty track apart.
+    result = {"CLK": TRACK_BASE}
+    first = 2
+    for group in ([net for net in spans if net != "CLK" and net not in START_PATH],
+                  [net for net in spans if net in START_PATH]):
+        ends = []
+        for net in sorted(group, key=lambda name: spans[name][0]):
+            x0, x1 = spans[net]
+            for n, end in enumerate(ends):
+                if x0 - 0.17 > end + 0.17 + 0.3:
+                    ends[n] = x1
+                    break
+            else:
+                ends.append(x1)
+                n = len(ends) - 1
+            result[net] = TRACK_BASE + (first + n) * TRACK_PITCH
+        first += len(ends) + 1
     return result
 
 

@@ -1,5 +1,6 @@
 """Model bench: block decks for the model's parameters, the five intervals on transistors, and the model on both."""
 
+import concurrent.futures
 import dataclasses
 import json
 import os
@@ -98,14 +99,15 @@ def assemble(deck, header, netlist, folder, extra=()):
 
 
 def run_deck(name, header, netlist, folder, deck=None, extra=()):
-    """Run one deck in the run folder. Returns its log and the CPU seconds it took; any ngspice
-    error or failed measure raises."""
+    """Run one deck in the run folder. Returns its log and its wall seconds (decks run side by
+    side, so the CPU time is only known for the whole bench); any ngspice error or failed
+    measure raises."""
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck) if deck else DECKS / f"{name}.sp"
     target = folder / f"model_{name}.sp"
     target.write_text(assemble(deck, header, netlist, folder, extra))
     log = folder / f"model_{name}.log"
-    before = child_seconds()
+    before = time.monotonic()
     # Without stdbuf a message on stderr can land in the middle of a printed number.
     with log.open("w") as handle:
         try:
@@ -115,12 +117,7 @@ def run_deck(name, header, netlist, folder, deck=None, extra=()):
             raise BenchError(f"the {name} deck ran past {DECK_MINUTES} minutes; see {log}") from None
     text = log.read_text(errors="replace")
     check_log(name, text, done.returncode)
-    return text, child_seconds() - before
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return text, time.monotonic() - before
 
 
 def check_log(name, text, returncode=0):
@@ -289,18 +286,22 @@ def main():
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         corner = environment("SIGNOFF_CORNER")
 
+        # The five intervals on transistors need nothing from the block decks, so they run
+        # beside them, two ngspice processes of one thread each.
         logs, seconds = {}, {}
-        for name in ("gate", "core"):
-            logs[name], seconds[name] = run_deck(name, header, netlist, folder)
-        slope = ramp_slope(logs["core"])
-        logs["comp"], seconds["comp"] = run_deck("comp", header, netlist, folder,
-                                                 extra=[f".param ramp_slope={slope * 1e6:.6g}"])
-        logs["noise"], seconds["noise"] = run_deck("noise", header, netlist, folder)
-        found = parameters(corner, logs, slope, folder)
-        document = {**model.to_dict(found), "rundown_slope_mv_ns": slope}
-        (folder / PARAMETER_FILE).write_text(json.dumps(document, indent=1) + "\n")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            transistors = pool.submit(run_deck, "channel", header, netlist, folder)
+            for name in ("gate", "core"):
+                logs[name], seconds[name] = run_deck(name, header, netlist, folder)
+            slope = ramp_slope(logs["core"])
+            logs["comp"], seconds["comp"] = run_deck("comp", header, netlist, folder,
+                                                     extra=[f".param ramp_slope={slope * 1e6:.6g}"])
+            logs["noise"], seconds["noise"] = run_deck("noise", header, netlist, folder)
+            found = parameters(corner, logs, slope, folder)
+            document = {**model.to_dict(found), "rundown_slope_mv_ns": slope}
+            (folder / PARAMETER_FILE).write_text(json.dumps(document, indent=1) + "\n")
 
-        logs["channel"], seconds["channel"] = run_deck("channel", header, netlist, folder)
+            logs["channel"], seconds["channel"] = transistors.result()
         intervals, transistor, trips = channel_codes(logs["channel"])
         worst_code, predicted = agreement(found, intervals, transistor)
         trip_error = (model.trip_ns(found, intervals) - trips) / found.clock_period_ns
@@ -323,7 +324,7 @@ def main():
     print(f"capture_offset_ns = {found.capture_offset_ns:.4g}")
     print(f"cpu_minutes = {cpu_s / 60:.3g}")
     times = ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items())
-    print(f"model bench at {corner}: decks took {times}; trip errors {', '.join(f'{e:+.3f}' for e in trip_error)} LSB",
+    print(f"model bench at {corner}: decks took {times} of wall time; trip errors {', '.join(f'{e:+.3f}' for e in trip_error)} LSB",
           file=sys.stderr)
 
 

@@ -27,20 +27,22 @@ module gate (
     output logic STOP
 );
 
-  (* keep *) wire high;
+  (* keep *) wire start_high;
+  (* keep *) wire start_low;
+  (* keep *) wire replica_high;
+  (* keep *) wire replica_low;
   (* keep *) wire start_edge;
   (* keep *) wire start_q;
-  (* keep *) wire tie_low;
   (* keep *) wire clk_muxed;
   (* keep *) wire clk_replica;
   (* keep *) wire clk_late;
   (* keep *) wire replica_reset_b;
   (* keep *) wire stage1;
 
-  // start flip-flop
-  (* keep *) sky130_fd_sc_hd__conb_1 tie (
-      .HI(high),
-      .LO(tie_low)
+  // start flip-flop, with a tie cell of its own beside it
+  (* keep *) sky130_fd_sc_hd__conb_1 tie_start (
+      .HI(start_high),
+      .LO(start_low)
   );
 
   (* keep *) sky130_fd_sc_hd__mux2_1 start_mux (
@@ -52,7 +54,7 @@ module gate (
 
   (* keep *) sky130_fd_sc_hd__dfrtp_1 start_ff (
       .CLK(start_edge),
-      .D(high),
+      .D(start_high),
       .RESET_B(ARM),
       .Q(start_q)
   );
@@ -74,9 +76,14 @@ module gate (
       .X(clk_muxed)
   );
 
+  (* keep *) sky130_fd_sc_hd__conb_1 tie_replica (
+      .HI(replica_high),
+      .LO(replica_low)
+  );
+
   (* keep *) sky130_fd_sc_hd__dfrtp_1 replica_ff (
       .CLK(clk_muxed),
-      .D(high),
+      .D(replica_high),
       .RESET_B(replica_reset_b),
       .Q(clk_replica)
   );

@@ -118,6 +118,34 @@ Every sample gives five valid, rising codes. The code step spreads over 125.3 to
 stays at or below 0.5 LSB. The second photon moved the rundown by at most
 0.056 LSB in any sample and changed no code.
 
+## Production test
+
+`make tester` runs the whole channel in test mode at tt on the extracted core and
+the drawn gate, in six decks side by side (tester/tester.toml, outside CI), then
+reads the records with onarampstretch/tester.py. Four TSTART edges about each of
+4.5 and 7.5 ns before the stopping edge give gain and offset, ATEST is read at the
+end of each hold, and TDO is sampled on the seven clock edges after VALID and
+compared with CODE. Sixteen conversions at fixed-seed random delays make a short
+code density on transistors, and the full code density of 100000 arrivals runs on
+the model with the measured gain and offset (`MODEL_PARAMS` names the parameter
+file of a model bench run).
+
+The run of 2026-12-20 (build/sim/tester_tt, 117 CPU-minutes, two decks at a time):
+
+| Figure | Result |
+|---|---|
+| conversions, TDO against CODE | 24, no mismatch, HOLD high at every STOP, no overflow |
+| calibration codes, 4.5 ns and 7.5 ns | 37 37 36 36 and 60 60 60 59 |
+| gain and offset | 7.751 codes/ns (129.0 ps a code), 1.398 codes |
+| ATEST at the end of the hold, 4.5 ns and 7.5 ns | 0.644 V and 0.788 V on average |
+| short code density, 16 conversions | codes 34 to 58, worst calibrated error 0.70 LSB |
+| model with that gain and offset (parameters of the model bench run at tt) | INL 0.327 LSB, DNL 0.262 LSB, calibrated error 0.468 LSB |
+
+ATEST follows CAP with the native follower's offset (up to 129 mV below CAP) into
+the tester's 2 pF, and was still moving by 1.0 to 1.7 mV over the last 40 ns of a
+110 ns hold, so a tester should hold TSTART high for a few hundred nanoseconds
+before it reads. The follower's linearity is the reset bench's follower_error row.
+
 ## Crossed corners
 
 The locked corners tie each process corner to one supply, temperature and
@@ -192,12 +220,21 @@ everything that failed is on signoff/pending.
     make corners   # the same at the four corners, side by side, one ngspice thread each
     make mc        # the same at typical over eight fixed-seed mismatch samples, with each sample's codes, step and error
     make core      # draws the core, runs `signoff run signoff/core.toml`, reruns the core's benches at every corner
-    make test      # builds the controller and the core, runs pytest and `signoff run` on every configuration in signoff/
+    make tester    # the production procedure in test mode on transistors, then the code density on the model
+    make flow      # the controller through the kit's stock OpenROAD flow: violations, slack and power
+    make plots     # the datasheet's plots, from the signoff run named by RUN
+    make test      # builds the controller and the layouts, runs pytest and `signoff run` on every configuration in signoff/
 
-`make logic` runs the controller's self-checking bench in Icarus, and `make
-tables` rebuilds the device tables in doc/tables/. `make tester` and the model
-command are not written yet (see signoff/pending). `JOBS` sets how many runs go
-side by side (all cores by default).
+    python -m onarampstretch.model --corner ss --events 100000
+
+The model command runs the model bench at ss_cold and ss_hot through `signoff sim`
+(its block decks afresh, then the five intervals on transistors), then a
+code-density histogram of 100000 uniform arrivals on the model, and prints INL and
+DNL in LSB with a plot of both. `--params FILE` reuses the parameters that a model
+bench run wrote, which takes a fraction of a second. `make logic` runs the
+controller's self-checking bench in Icarus, and `make tables` rebuilds the device
+tables in doc/tables/. `JOBS` sets how many runs go side by side (all cores by
+default). doc/datasheet.md is the datasheet.
 
 ## Corners
 
@@ -218,10 +255,10 @@ side by side (all cores by default).
 | CLK | in | 250 MHz clock |
 | PHOTON | in | photon edge (rising) |
 | RST_N | in | asynchronous reset, active low |
-| TEST, TSTART | in | test mode and the tester's start edge (tied off in this release) |
+| TEST, TSTART | in | test mode (taken at the next RESET) and the tester's start edge, which also holds CAP while high |
 | CODE[6:0], VALID | out | raw count and its one-cycle strobe |
 | BUSY, OVF | out | conversion in progress, conversion timed out (count 127) |
-| TDO | out | raw count shifted out in test mode (tied low in this release) |
+| TDO | out | raw count in test mode, most significant bit first, one bit a clock from VALID |
 | ATEST | out | CAP through the test follower, while TEST is high |
 | VBN, VBNC | out | rundown gate biases, for a second channel |
 
@@ -231,36 +268,60 @@ side by side (all cores by default).
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block: runsrc, chgsrc, steer, core, rstmux, comp, gate, ctrl (the d_cosim wrapper) and the top level onarampstretch |
 | rtl/ | the controller (ctrl.sv), its d_cosim wrapper and the interval gate as kit cells (gate.sv) |
-| benches/ | ngspice decks, one a bench |
-| onarampstretch/ | Python: channel measurements, the noise estimate, device tables and photon times |
-| layout/ | the core's drawing scripts (core.py, steer.py, with devices.py and tracks.py for placing and wiring) and plot.py, which rendered doc/plots/core_layout.png |
-| signoff/ | the sign-off configurations (onarampstretch.toml, core.toml), the locked limits and the pending list |
-| crossed/ | the crossed-corner configuration and its run scripts, outside CI |
-| tests/ | pytest files, the controller's Icarus bench and the planted faults |
-| doc/ | design review table, design failures, crossed corners, device tables and plots |
+| benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's own decks |
+| onarampstretch/ | Python: the error-and-noise model and its bench, channel and tester measurements, flow reports, the noise estimate, device tables, photon times and the datasheet plots |
+| layout/ | the drawing scripts of the core (core.py, steer.py, with devices.py and tracks.py) and of the gate (gate.py), and plot.py for the layout pictures |
+| flow/ | the controller's ORFS configuration, constraints, activity testbench and the flow script |
+| signoff/ | the sign-off configurations (onarampstretch.toml, core.toml, gate.toml), the locked limits and the pending list |
+| crossed/, tester/ | configurations run outside CI: the crossed corners and the production procedure |
+| tests/ | pytest files, their cases, the controller's Icarus bench and the planted faults |
+| doc/ | datasheet, design review table, design failures, crossed corners, device tables and plots |
 
 ## Design notes
 
-The interval gate is ten kit standard cells, simulated at transistor level in
-every bench. The start flip-flop is clocked by PHOTON with D tied high. FF1 samples
-it on the clock delayed through a replica of the photon path (a second flip-flop
-with D high that clears itself), and FF2 samples FF1 on the clock. The capture
-offset s, how far ahead of an edge a photon can arrive and still be missed by it,
-stays within 0 and 0.15 ns. The controller holds every gate flip-flop in clear
-from RESET until it re-arms, so a second photon during a conversion changes
-nothing.
+The interval gate is fourteen kit standard cells, simulated at transistor level in
+every bench. The start flip-flop is clocked by PHOTON (or by TSTART in test mode,
+through a mux) with D tied high. FF1 samples it on the clock delayed through a
+replica of the photon path (a matched mux and a second flip-flop with D high that
+clears itself), and FF2 samples FF1 on the clock. The capture offset s, how far
+ahead of an edge a photon can arrive and still be missed by it, stays within 0 and
+0.15 ns. The controller holds every gate flip-flop in clear from RESET until it
+re-arms, so a second photon during a conversion changes nothing. RUN is STOP gated
+by HOLD, which the controller raises only in test mode.
+
+The gate is placed and wired by layout/gate.py: one row of kit cells with a fill
+site between neighbours, a met3 track a net in a channel above the row, and no
+clock tree between the CLK and PHOTON pins and its flip-flops. signoff/gate.toml
+judges its DRC and LVS and the capture offset on its extraction, and the models
+configuration takes the same extraction through its layout key, so every bench
+sees the gate as drawn. The controller alone goes through the stock flow, which
+builds a clock tree on its own flip-flops. STOP crosses from FF2 into the
+controller with FF2's clock-to-Q as its input delay, and the flow's hold repair
+covers the tree's insertion delay there.
 
 The controller counts clock cycles from the first cycle that sees STOP, passes CMP
 through two flip-flops, and latches the count when the synchronised CMP falls
 after having risen. It then drops ARM for four cycles, which clears the gate and
-closes the reset switch. In ngspice it runs in Icarus through d_cosim, with
-bridges of a few picoseconds and a kit buffer on every output.
+closes the reset switch. TEST passes its own two flip-flops and is taken into the
+mode only in a RESET cycle, so the start mux never switches while the gate is
+armed. In ngspice the controller runs in Icarus through d_cosim, with bridges of a
+few picoseconds and a kit buffer on every output.
 
-The whole-channel benches set ngspice's charge tolerance to 0.1 pC a step. ngspice
-forces its truncation-error factor to 1 when XSPICE devices are present, and with
-the default charge tolerance the channel bench took 19 minutes at tt. Against the
-default, the coarser tolerance moved the rundown of an 8 ns interval by 0.16 ns,
-which is 0.04 LSB.
+The whole-channel decks set ngspice's charge tolerance to 0.1 pC a step, reltol to
+1e-3 and the KLU solver. ngspice forces its truncation-error factor to 1 when
+XSPICE devices are present, so Newton's tolerance sets the step. These settings
+halve the run time twice over, at a price: the rundowns move by about 1.2 ns (an
+offset of 0.3 LSB that the calibration removes) and the code step reads about 3 %
+high (130.3 against 126.4 ps on the model bench's five intervals at tt). The block
+benches keep reltol 1e-4.
+
+The model (onarampstretch/model.py) follows the plan's equations. The charge is
+the transient charge slope of the core, with its residual against a line in T from
+31 charges one 125 ps step apart, the rundown is the transient slope of CAP in a
+rundown as a function of the CAP voltage, and the comparator's trip and delay are
+taken at that slope. The count adds the synchroniser latency read from the
+controller, and timing noise from the noise bench is drawn from a fixed seed. All
+of them come from decks that the model bench runs at the corner it models.
 
 ## Run times
 

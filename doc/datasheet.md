@@ -29,7 +29,7 @@ capacitor voltage and the raw count.
 ```
 
 runsrc, chgsrc, steer and the MIM capacitor form the drawn core. The interval
-gate is thirteen kit standard cells placed and wired by a script, with no clock
+gate is fourteen kit standard cells placed and wired by a script, with no clock
 tree between the CLK and PHOTON pins and its flip-flops. The controller is
 synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
 
@@ -96,8 +96,46 @@ RESULTS_TABLE
 
 ## Curves
 
-CURVES
+Each plot is made by `make plots RUN=<signoff out folder>` from the run named under
+Results (the layouts from `make layout` of the same commit).
+
+A conversion at tt, the latency bench's 8 ns interval with the photon on a clock
+edge: CAP charges for T, holds while RUN takes over, runs down at I/32 and is reset
+after the count is latched.
+
+![Conversion](plots/conversion.png)
+
+Raw code against the interval for the five intervals at the four corners.
+
+![Codes](plots/codes.png)
+
+DNL and INL of 100000 uniform arrivals on the model at the slow corners.
+
+![INL and DNL](plots/model_inl_dnl.png)
+
+The drawn core (150.4 by 166.9 um) and the interval gate (73.1 by 10.3 um).
+
+![Core layout](plots/core_layout.png)
+
+![Gate layout](plots/gate_layout.png)
 
 ## Limitations
 
-LIMITATIONS
+These are known and measured, and stay in the design as it stands:
+
+- The controller has no reset synchroniser. RST_N is asynchronous on assertion, and
+  its release must meet the flip-flops' recovery and removal against CLK, which the
+  flow bounds only by a 2 ns maximum delay. A system that cannot release RST_N
+  synchronously must add a two-flop synchroniser ahead of the pin.
+- BUSY is decoded from the state and the synchronised start, not taken from a
+  flip-flop, so it can glitch at a state change. It sets the controller's worst
+  setup slack.
+- On the drawn gate the photon-to-CHG delay moves by about 90 ps at tt and 124 ps at
+  ss_cold with the photon's phase against CLK. It sets most of the model's INL and
+  DNL (doc/failures.md).
+- The timing noise is an estimate from .noise on the capacitor, the sources and the
+  comparator, because ngspice has no periodic noise analysis and its devices are
+  silent in a transient.
+- The whole-channel benches run at reltol 1e-3, which moves every rundown by about
+  0.3 LSB (an offset) and limits how closely the transistor codes can be compared
+  with the model.

@@ -135,3 +135,82 @@ about 130 in the schematic), which doubles the charge and channel benches' CPU
 time. The channel bench now has a 90-minute limit. The run itself is still about
 four times the plan's 8-minute budget, so the device count of the drawn core (fewer
 and wider fingers, fewer dummies) is where the time can be won back.
+
+## Whole-channel runs still over their CPU budget
+
+With the core extracted, one channel run took 29 to 35 CPU-minutes against the
+plan's 8, and the model bench's five intervals would have added a third of that
+again at every corner. Runs of the first two conversions of the channel deck at tt
+showed the cause. ngspice forces its truncation-error factor to 1 with XSPICE
+devices, so a step is limited by Newton's tolerance rather than by the clock edges:
+a longer maximum step, a larger trtol and a larger itl4 each left the 13,300
+timepoints unchanged, and Gear integration took 45 % longer. reltol 1e-3 in place
+of 1e-4 cut the timepoints to 5,600, and KLU gave the same waveforms 25 % faster than
+the default solver. Against a reference at reltol 1e-5, reltol 1e-3 moved the
+rundown of two conversions near 4.5 ns by about 1.2 ns (0.3 LSB, an offset that the
+calibration removes) and their difference by 0.02 ns. Over the whole range of T it
+is less kind: the model bench's five intervals at tt read a code step of 130.3 ps at
+reltol 1e-3 against 126.4 ps at 1e-4, so the channel's code step reads about 3 %
+high. The whole-channel decks (channel, latency,
+power and the model bench's five intervals) now set reltol 1e-3 and KLU. A channel
+run is still about twice the budget, and the model bench takes 8 to 11 CPU-minutes a
+corner against 5.
+
+The model bench showed the limit of that tolerance. At reltol 1e-3 its transistor
+trip times differed from the model by up to 1.03 LSB at ss_cold, and at reltol 1e-4
+by at most 0.08 LSB, so the agreement figure in CI carries the numerical error of
+the faster setting (tests/cases/model_channel_accurate.log holds the accurate run).
+
+## Drawn gate: start delay moved with the photon's phase
+
+In the first drawing of the gate every net shared one met3 channel, packed by left
+edge. On the extraction the photon-to-CHG delay changed by about 90 ps at tt and
+124 ps at ss_cold as the photon moved across a clock period (0.913 to 1.000 ns at
+tt), where the schematic gate moved by a few ps. It put about ±4.8 fC on Q(T), which
+the model's 31 charges (one every 125 ps) carried into an INL of 0.33 to 0.46 LSB
+and a DNL of 0.26 to 0.34 LSB. In the whole channel at tt a second photon 100 ns
+into RUNDOWN, which falls on a clock edge, moved the rundown by 0.41 LSB, and the
+calibrated error reached 1.0 LSB (CI run of 74c9c37). The extraction showed 2.9 fF
+from CLK into start_q, 1.0 fF from the replica's clear into start_q, and 1.6 fF from
+the replica's clock into the tie net that held both flip-flops' D high. The charge
+row drives the core alone through a buffer and could not see any of it.
+
+CLK now has the lowest track to itself with an empty track above it, which took the
+second photon's move down to 0.002 LSB. The calibrated error was then 1.25 LSB at
+tt, from the 4.2 ns conversion, whose photon comes 0.2 ns after a clock edge while
+the replica is switching. Each flip-flop now has its own tie cell beside it, and the
+start path's nets (its tie net, the mux output, start_q and START) have tracks of
+their own one empty track away from the replica's, which took the coupling from the
+clock and replica nets into the start path from about 7 fF to 1.3 fF. With that
+layout the channel at tt gave a calibrated error of 1.1 LSB and at ss_hot 0.55 LSB,
+with the second photon at 0.002 to 0.005 LSB (runs of 2026-12-20 in
+build/sim/channel_ties). The 5.1 and 6.0 ns conversions now run down 3 and 2 ns short
+of the calibration line; their photons come 1.1 and 2.0 ns before a rising edge,
+where the falling edge and the replica's clear switch. The row stays open, because
+the gate still needs a layout that isolates the start path further. The drawn gate
+also loads CLK more than PHOTON, which makes the interval at the channel bench's pins
+30 to 40 ps longer than scheduled, so the channel measurement accepts 60 ps there.
+
+## Test mode moved the codes down by about two
+
+The start mux that lets TSTART replace PHOTON sits in the photon path and, matched by
+a second mux, in the replica path, so the capture offset kept its place. FF2 still
+stops the charge from CLK directly, so the charge is shorter by the mux delay (about
+0.4 ns at tt), the 8 ns latency fell from 281 to 269 ns and the five codes went from
+35 43 50 57 64 to 34 41 48 55 62 at tt. It is an offset, removed by the calibration,
+and the raw codes stay inside the counter's range.
+
+## The model-row fault was not caught
+
+The planted slip for a model row swapped the comparator's inputs at the top level
+(tests/faults/comp_inputs_swapped.patch), which the comparator bench cannot see
+because it drives comp on its own. In the model bench every conversion then ran to
+OVF, a trip time could not be measured, and the bench stopped with an error at all
+four corners. signoff counts a stopped bench as a crash, not as a catch, so the
+fault failed, and it had cost four model bench runs (about 40 CPU-minutes) at the
+end of the CI run. The patch stays in tests/faults/ as a record and is not listed
+as a fault. A slip that moves the model's INL past 1 LSB was looked for in the core:
+three times the length of the reference resistor of chgsrc moved the charge residual
+only to 3.2 fC (0.26 LSB), and a five-times-longer VBNC triode device changed the
+rundown current by 0.8 % across CAP, both far short of a 1 LSB bow. The model-row
+fault is on signoff/pending.
