@@ -34,59 +34,73 @@ CAP when a branch turns on. The current devices are long-channel units.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-20 on this machine: `bash
-.ci/run` in a clean clone of commit 59b42e3 with an empty HOME (the run named "CI
-run" below). There the core (runsrc, chgsrc, steer and the MIM capacitor) is its
-extracted layout, while rstmux, comp, the interval gate and the output buffers are
-schematics with estimated wire loads. signoff marks a row "on the schematic"
-whenever any cell of its bench is a schematic, so the From column says which
-netlist carries each figure. The Python model is not written yet.
+.ci/run` in a clean clone of commit cc924f4 with an empty HOME (the run named "CI
+run" below). The core (runsrc, chgsrc, steer and the MIM capacitor) and the
+interval gate are their extracted layouts, while rstmux, comp and the output
+buffers are schematics. signoff marks a row "on the schematic" whenever any cell of
+its bench is a schematic, so the From column says which netlist carries each
+figure. doc/datasheet.md holds the same table with the plots.
 
-The five interval codes of that run:
+The five interval codes of that run, transistors (and the model):
 
 | Interval (ns) | 4.2 | 5.1 | 6.0 | 6.9 | 7.8 |
 |---|---|---|---|---|---|
-| tt | 35 | 43 | 50 | 57 | 64 |
-| ss_cold | 36 | 43 | 50 | 57 | 64 |
-| ss_hot | 36 | 43 | 50 | 57 | 64 |
-| ff_hot | 35 | 43 | 50 | 57 | 64 |
+| tt | 34 (33) | 40 (41) | 48 (48) | 55 (55) | 62 (62) |
+| ss_cold | 33 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
+| ss_hot | 34 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
+| ff_hot | 34 (34) | 40 (41) | 48 (48) | 55 (55) | 62 (62) |
 
 | Row | Limit | Result (worst, where) | From | Status |
 |---|---|---|---|---|
-| function_typ, function | 5 valid, rising codes | 5 at every corner | extracted core | met |
-| code_step | 112.5 to 137.5 ps | 125.9 to 127.5 ps (ss_cold) | extracted core | met |
-| calibrated_error | at most 1 LSB | 0.1 to 0.5 LSB (tt, ff_hot) | extracted core | met |
+| function_typ, function | 5 valid, rising codes | 5 at every corner | extracted core and gate | met |
+| code_step | 112.5 to 137.5 ps | 127.7 to 132.8 ps (ss_cold) | extracted core and gate | met |
+| calibrated_error | at most 1 LSB | 0.55 to 1.1 LSB (tt) | extracted core and gate | missed at tt, open |
 | ratio_sigma | at most 1.5 % | 0.86 % (tt, 30 samples) | extracted core | met |
-| latency | at most 320 ns | 281.2 ns (ss_hot) | extracted core | met |
+| latency | at most 320 ns | 273.2 ns (tt) | extracted core and gate | met |
 | timing_noise | at most 40 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met |
 | timing_noise_stretch | at most 20 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met (stretch) |
-| analog_power | at most 1.6 mW | 0.358 mW (tt) | extracted core | met |
+| analog_power | at most 1.6 mW | 0.359 mW (tt) | extracted core and gate | met |
+| controller_power | at most 1.6 mW | 0.739 mW (tt) | routed netlist, activity from Icarus | met |
+| power_mw (goal) | at most 1.6 mW | 1.098 mW | analog plus controller | met |
+| inl | at most 1 LSB | 0.074 LSB (ss_cold) | model | met |
+| dnl | at most 0.3 LSB | 0.072 LSB (ss_cold) | model | met (stretch) |
+| model_agreement | at most 1 LSB | 1 LSB (tt, ss_hot, ff_hot) | model against transistors | met |
 | stability | at least 60 deg | 83.6 deg (ss_cold) | schematic blocks with the extracted wire loads | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
-| capture_offset (own) | 0 to 0.15 ns | 0.029 to 0.056 ns | schematic kit cells | met |
+| route_violations | 0 | 0 | controller, stock flow | met |
+| setup_slack, hold_slack | at least 0 | 0.247 ns, 0.210 ns | routed controller, slow and fast, 5 % derate | met |
+| capture_offset (own) | 0 to 0.15 ns | 0.025 to 0.065 ns | extracted gate, from its pins | met |
 | charge_residual (own) | at most 1 fC | 0.235 fC (ss_hot) | extracted core | met |
 | idle_leakage (own) | at most 2 nA | 0.014 nA (ff_hot) | extracted core | met |
-| second_photon (own) | at most 0.1 LSB | 0.005 LSB (ss_hot), no code changed | extracted core | met |
+| second_photon (own) | at most 0.1 LSB | 0.116 LSB (ss_cold), no code changed | extracted core and gate | missed at ss_cold, open |
 | comparator_delay (own) | at most 15 ns | 8.66 ns (ss_hot) | schematic | met |
 | comparator_hysteresis (own) | at least 5 mV | 10.7 mV (ss_cold) | schematic | met |
 | reset_settling (own) | at most 12 ns | 8.62 ns (ss_hot) | schematic | met |
 | follower_error (own) | at most 2 mV | 0.33 mV (ss_cold) | schematic | met |
-| controller_power, route_violations, setup_slack, hold_slack | | not measured | | open, no flow yet |
-| inl, dnl, model_agreement | | not measured | | open, no model yet |
-| power_mw (goal) | at most 1.6 mW | not measured | | open, needs the controller's power |
 
-signoff/core.toml judged the drawn core in the same CI run: zero DRC errors, an
-LVS match, the charge row at every corner on the extracted netlist, and the planted
-layout slip caught. Its verdict was SIGNOFF PASS. The verdict of
-signoff/onarampstretch.toml was SIGNOFF OPEN, because the flow and model rows and
-the power goal are not measured yet.
+signoff/core.toml and signoff/gate.toml judged the drawn core and gate in the same
+CI run: zero DRC errors, LVS matches, their rows on the extracted netlists at every
+corner, and for the core the planted layout slip caught. Both verdicts were SIGNOFF
+PASS. The verdict of signoff/onarampstretch.toml was SIGNOFF FAIL in that run,
+because second_photon at ss_cold was not yet on signoff/pending; calibrated_error
+at tt was. The two planted faults of that configuration (the comparator's
+hysteresis switches on one gate net, and the controller latching from the first
+synchroniser stage) were caught.
+
+Two rows are missed on the drawn gate and stay open on signoff/pending. The gate's
+start delay still moves with the photon's phase against the clock, which shortens
+the 5.1 and 6.0 ns conversions at tt by 2 to 3 ns of rundown (calibrated error
+1.1 LSB), and a second photon on a clock edge moved the ss_cold rundown by 0.46 ns.
+The same benches on the schematic gate gave 0.1 to 0.5 LSB and 0.005 LSB. The whole
+story, with the three gate layouts, is in doc/failures.md. The model's INL and DNL
+fell from 0.46 and 0.34 LSB on the first gate layout to 0.074 and 0.072 LSB on this
+one.
 
 The ideal-quantiser case of the calibration (gain within 10 %, every phase) gives
 0.675 LSB at worst, against the 0.66 LSB that the design review allots it. That
 test stays in tests/test_measure.py as a strict expected failure and is listed in
-signoff/pending.
-
-Rows still open, with their reasons, are listed in signoff/pending, which CI
-prints.
+signoff/pending. No planted circuit slip fails a model row yet (see
+signoff/pending and doc/failures.md).
 
 No block is self-biased: every bias derives from IREF, so no start-up bench is
 needed. A1, the regulation amplifier of the charge source, is the only feedback
@@ -99,7 +113,9 @@ stability bench.
 `make mc` runs the whole channel at tt on the extracted core over eight mismatch
 samples with the fixed seeds 1 to 8, side by side, and prints each sample's figures.
 The table is that run of 2026-12-20 on this machine (nine runs at once on eight
-cores, 42 minutes of wall time).
+cores, 42 minutes of wall time). It ran on commit 59b42e3, before the test mode and
+the drawn gate, whose start mux moved every code down by one or two, and has not
+been repeated since.
 
 | Sample | 4.2 ns | 5.1 ns | 6.0 ns | 6.9 ns | 7.8 ns | Code step (ps) | Calibrated error (LSB) |
 |---|---|---|---|---|---|---|---|
@@ -189,6 +205,17 @@ models configuration takes the same extracted core through its layout key, so
 every bench that holds the core (channel, latency, power, mirror, charge, noise)
 runs on it. The loop bench has to open VGK inside the core, so it keeps the
 schematic blocks and repeats the wire loads of the extraction.
+
+The interval gate is drawn by layout/gate.py: fourteen kit cells in one row with
+a fill site between neighbours, and a met3 track for each net in a channel above
+the row, reached by met2 risers. CLK has the lowest track with an empty one above
+it, and the start path's nets have their own tracks one empty track above the
+rest, so that the clock and the replica couple 1.3 fF into the start path in all.
+The gate is 73.1 by 10.3 um. signoff/gate.toml judges it alone: zero DRC errors,
+an LVS match, and the capture offset on its extraction from the PHOTON and CLK
+pins at the four corners.
+
+![Gate layout](doc/plots/gate_layout.png)
 
 The extraction (`signoff extract signoff/core.toml core`, run on 2026-12-20)
 showed that the schematic's wire estimates were low by a factor of three to ten:
@@ -325,24 +352,21 @@ of them come from decks that the model bench runs at the corner it models.
 
 ## Run times
 
-The CI run took 31.0 minutes of wall time and 144 CPU-minutes on eight cores.
-Nearly all of it is the channel bench, whose four corners ran side by side for
-about 29 minutes each once the short benches had finished. On the extracted core
-the channel and charge benches take about twice their schematic time, because the
-extraction holds every finger and every dummy as its own device (229 devices
-against about 130). That is well over the plan's budget of 8 minutes for one
-channel run, and the bench's time limit is raised to 90 minutes to leave room on a
-busy machine.
+The CI run took 23.0 minutes of wall time and 151 CPU-minutes on eight cores
+(`/usr/bin/time` around `.ci/run`). signoff/core.toml and signoff/gate.toml took
+about 3 minutes together, and the benches of signoff/onarampstretch.toml 20.7
+minutes, set by the four channel runs side by side. The plan's CPU budgets are
+still missed: a channel run on the extracted core and gate took about 20 minutes
+(8 in the plan), and the model bench 11 to 13 CPU-minutes a corner by its own count
+(5 in the plan), most of it the five intervals and the 31 charge runs, which run
+side by side.
 
 | Run | Time | Where it was read |
 |---|---|---|
-| CI run, whole | 31.0 min wall, 144 CPU-min | `/usr/bin/time` around `.ci/run` |
-| second clean-clone CI run, of 52c787b, same figures to the last digit | 35.1 min wall, 169 CPU-min | `/usr/bin/time` around `.ci/run` |
-| CI run, signoff/core.toml | about 1.5 min wall | its log |
-| channel, tt, extracted core, nine runs on eight cores | 35 CPU-min a run | `make mc` of 2026-12-20 (42 min wall) |
-| channel, ss_hot, schematic, under load | 19.5 CPU-min | `signoff sim` of 2026-12-20, before the core was drawn |
-| charge, tt | 40 s extracted, 19 s schematic | `signoff sim` of 2026-12-20, two runs side by side |
-| short benches at the crossed corners | 3 s (mirror) to 155 s (latency) | doc/crossed_corners.md |
+| CI run, whole | 23.0 min wall, 151 CPU-min | `/usr/bin/time` around `.ci/run` |
+| CI run of 74c9c37, with a model-row fault that reran the model bench at four corners | over 40 min, stopped | the fault alone took 20.8 min in report.json |
+| model bench, each corner | 11 to 13 CPU-min | the bench's own cpu_minutes in the CI run |
+| flow | 3 to 3.5 min wall, under 4 CPU-min on two cores | `/usr/bin/time` around `bash flow/run.sh`, 2026-12-20 |
+| make tester | 117 CPU-min, 61 min wall at two runs at a time | the run of 2026-12-20 in build/sim/tester_tt |
+| channel, tt, reltol 1e-4, no KLU | 29 to 35 CPU-min | the CI runs of 59b42e3 and 52c787b |
 
-The earlier figures of this README (7.6 minutes for a full run, 7.3 minutes for
-one channel run) came from a working tree on the schematic and no longer hold.
