@@ -19,16 +19,22 @@ REPEAT_SLOTS = (13, 14)
 SINGLE_SLOTS = range(0, 13)
 REPEAT_OF = 10
 
-# The photon and clock reach their pins through equal buffers. The drawn gate loads
-# CLK with more wire than PHOTON, which makes the interval at the pins 30 to 40 ps
-# longer than scheduled, the same in every slot. A whole clock period off means the
-# gate caught the photon with another edge, which is a conversion failure.
-MATCH_NS = 0.06
+# The photon and clock reach their pins through equal buffers, but the drawn gate loads
+# CLK with more wire than PHOTON, so every interval at the pins is 20 to 30 ps longer
+# than scheduled. That common offset is taken out first, and each slot must then match
+# to a few ps. A whole clock period off means the gate caught the photon with another
+# edge, which is a conversion failure.
+MATCH_NS = 0.03
 OTHER_EDGE_NS = 0.5
 
 
 def figures(text):
     clock, records = parse_log(text, len(SCHEDULE))
+    offsets = {slot: stop_edge_ns(clock, record["run"]) - record["photon"] - scheduled
+               for slot, (record, scheduled) in enumerate(zip(records, SCHEDULE)) if record is not None}
+    same_edge = sorted(offset for offset in offsets.values() if abs(offset) < OTHER_EDGE_NS)
+    pin_offset = same_edge[len(same_edge) // 2] if same_edge else 0.0
+
     codes, intervals, rundowns = [], [], []
     for slot, (record, scheduled) in enumerate(zip(records, SCHEDULE)):
         if record is None:
@@ -36,15 +42,16 @@ def figures(text):
             intervals.append(None)
             rundowns.append(None)
             continue
-        interval = stop_edge_ns(clock, record["run"]) - record["photon"]
-        if OTHER_EDGE_NS > abs(interval - scheduled) > MATCH_NS:
-            raise MeasurementError(f"slot {slot}: interval {interval:.4f} ns at the pins, scheduled {scheduled:.4f} ns")
-        caught = abs(interval - scheduled) <= MATCH_NS
+        interval = scheduled + offsets[slot]
+        if OTHER_EDGE_NS > abs(offsets[slot]) and abs(offsets[slot] - pin_offset) > MATCH_NS:
+            raise MeasurementError(f"slot {slot}: interval {interval:.4f} ns at the pins, scheduled {scheduled:.4f} ns, "
+                                   f"common offset {pin_offset:.4f} ns")
+        caught = abs(offsets[slot] - pin_offset) <= MATCH_NS
         codes.append(record["code"] if caught and not record["overflow"] else None)
         intervals.append(interval)
         rundowns.append(record["trip"] - record["run"])
 
-    result = {}
+    result = {"pin_offset_ps": pin_offset * 1000}
     for number, slot in enumerate(INTERVAL_SLOTS, 1):
         result[f"code_{number}"] = codes[slot] if codes[slot] is not None else -1
     result["valid_codes"] = rising_valid_codes([codes[slot] for slot in INTERVAL_SLOTS], [False] * len(INTERVAL_SLOTS))

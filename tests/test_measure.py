@@ -169,7 +169,8 @@ def test_measure_that_found_nothing_fails():
 
 # whole post script on a synthetic ideal channel
 
-def synthetic_log(gain=8.0, phase=0.3, stretch=32.0, skip=None, extra_rundown=None, pin_offset=0.0):
+def synthetic_log(gain=8.0, phase=0.3, stretch=32.0, skip=None, extra_rundown=None, pin_offset=0.0,
+                  slot_offset=None):
     lines = ["clock 1.025"]
     for slot, interval in enumerate(channel_post.SCHEDULE):
         start = 40.0 + 360.0 * slot
@@ -179,7 +180,7 @@ def synthetic_log(gain=8.0, phase=0.3, stretch=32.0, skip=None, extra_rundown=No
             continue
         run = edge + 0.4
         trip = run + stretch * interval + 12.0 + (extra_rundown or {}).get(slot, 0.0)
-        lines.append(conversion_line(slot, start, edge - interval - pin_offset - start, run - start, trip - start,
+        lines.append(conversion_line(slot, start, edge - interval - pin_offset - (slot_offset or {}).get(slot, 0.0) - start, run - start, trip - start,
                                      trip + 10.0 - start, ideal_code(interval, gain, phase)))
     return "\n".join(lines)
 
@@ -194,14 +195,17 @@ def test_post_script_on_an_ideal_channel():
     assert [values[f"code_{n}"] for n in range(1, 6)] == [ideal_code(t, 8.0, 0.3) for t in INTERVALS_NS]
 
 
-def test_post_script_takes_the_drawn_gates_pin_offset():
-    values = channel_post.figures(synthetic_log(pin_offset=0.04))
+def test_post_script_takes_out_a_common_pin_offset():
+    values = channel_post.figures(synthetic_log(pin_offset=0.1))
     assert values["valid_codes"] == 5
+    assert values["pin_offset_ps"] == pytest.approx(100.0, abs=0.5)
 
 
-def test_post_script_refuses_an_interval_off_at_the_pins():
+def test_post_script_refuses_one_slot_off_at_the_pins():
     with pytest.raises(MeasurementError):
-        channel_post.figures(synthetic_log(pin_offset=0.1))
+        channel_post.figures(synthetic_log(slot_offset={9: 0.05}))
+    with pytest.raises(MeasurementError):
+        channel_post.figures(synthetic_log(slot_offset={9: -0.05}))
 
 
 def test_post_script_code_step_follows_the_stretch():

@@ -189,7 +189,10 @@ of the calibration line; their photons come 1.1 and 2.0 ns before a rising edge,
 where the falling edge and the replica's clear switch. The row stays open, because
 the gate still needs a layout that isolates the start path further. The drawn gate
 also loads CLK more than PHOTON, which makes the interval at the channel bench's pins
-30 to 40 ps longer than scheduled, so the channel measurement accepts 60 ps there.
+20 to 30 ps longer than scheduled, the same in every slot within 5 ps. The channel
+measurement first allowed 60 ps there. It now takes out the common offset (the median
+over the slots, printed as pin_offset_ps) and holds each slot to 30 ps of it, as
+before the gate was drawn.
 
 ## Test mode moved the codes down by about two
 
