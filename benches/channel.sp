@@ -2,12 +2,17 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* Tolerances for a whole-channel run, each tried on two conversions at tt against
-* reltol 1e-4 and the default charge tolerance. A charge tolerance of 0.1 pC a step
-* halves the run time, and reltol 1e-3 halves it again. Together they move every
-* rundown by about 1.2 ns (an offset, 0.3 LSB) and the difference of two rundowns by
-* under 0.02 ns. KLU gives the same waveforms a quarter faster than the default solver.
-.option chgtol=1e-13 reltol=1e-3 klu
+* Tolerances for a whole-channel run. This deck at tt on 2026-12-20, reltol 1e-3 and KLU,
+* with three charge tolerances (CPU time; calibrated error; worst move of a rundown
+* against 1e-14):
+*   chgtol 1e-13: 17.7 min; 1.1 LSB; 2.8 ns, the 4.2 and 4.5 ns rundowns long and the
+*                 5.1 ns one short, which read as the gate's phase in earlier runs
+*   chgtol 3e-14: 24.5 min; 0.625 LSB; 0.85 ns, nearly an offset
+*   chgtol 1e-14: 37.5 min; 0.5 LSB
+* Points forced every 10 ps through each charge window left the 1e-13 figures as they
+* were, so the error is in the rundowns and trips. 3e-14 is the loosest that keeps the
+* calibrated error to the circuit.
+.option chgtol=3e-14 reltol=1e-3 klu
 
 * Conversion slots from 40 ns on, each a whole number of clock periods long and
 * sized for 1.1 times the nominal rundown plus 70 ns. In slot j the stopping

@@ -2,11 +2,10 @@ Latency: photon exactly on a clock edge, the longest interval
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* Tolerances for a whole-channel run, each tried on two conversions at tt against
-* reltol 1e-4 and the default charge tolerance. A charge tolerance of 0.1 pC a step
-* halves the run time, and reltol 1e-3 halves it again. Together they move every
-* rundown by about 1.2 ns (an offset, 0.3 LSB) and the difference of two rundowns by
-* under 0.02 ns. KLU gives the same waveforms a quarter faster than the default solver.
+* Tolerances for a whole-channel run: reltol 1e-3, KLU, and a charge tolerance of 0.1 pC
+* a step, which moves single rundowns by up to 2.8 ns against 1e-14 (the channel bench's
+* trials of 2026-12-20) but leaves this deck's figure tens of ns inside its limit. The
+* channel bench runs at 3e-14, where the codes are judged.
 .option chgtol=1e-13 reltol=1e-3 klu
 
 * The clock source crosses half supply at 45.025 ns. A photon on that edge is

@@ -2,9 +2,9 @@ Model deck, channel: the five intervals on transistors, back to back
 .include ../../analog/onarampstretch.spice
 .include ../stimulus.inc
 
-* The channel bench's tolerances. They move every rundown by about 1.2 ns (0.3 LSB)
-* against reltol 1e-4 and the default charge tolerance, which the block decks keep.
-.option chgtol=1e-13 reltol=1e-3 klu
+* The channel bench's tolerances (see its deck for the trials of the charge tolerance).
+* The block decks keep reltol 1e-4 and the default charge tolerance.
+.option chgtol=3e-14 reltol=1e-3 klu
 
 * Slots from 40 ns on, sized as the channel bench's interval slots. In slot j the
 * stopping clock edge is at the slot start plus 13.025 ns (where the clock source

@@ -215,5 +215,15 @@ end of the CI run. The patch stays in tests/faults/ as a record and is not liste
 as a fault. A slip that moves the model's INL past 1 LSB was looked for in the core:
 three times the length of the reference resistor of chgsrc moved the charge residual
 only to 3.2 fC (0.26 LSB), and a five-times-longer VBNC triode device changed the
-rundown current by 0.8 % across CAP, both far short of a 1 LSB bow. The model-row
-fault is on signoff/pending.
+rundown current by 0.8 % across CAP, both far short of a 1 LSB bow.
+
+The dual slope cancels most slips inside the blocks: the model takes every block's
+figures from decks that hold the same blocks, so a slip there moves the model with the
+transistors and the agreement row holds. Two top-level slips were then tried with
+`signoff sim ... model` on 2026-12-20. The comparator instance biased from VBNC in place
+of VBN (the neighbouring port) made it faster, and the codes at tt moved by at most one
+(agreement 1 LSB, not caught). The CMP route's load typed as 15p in place of 15f
+(tests/faults/cmp_load_unit.patch) delays every trip by tens of ns, which the block
+decks, loading CMP with their own 15 fF, do not see: agreement 13 LSB at ss_cold and
+16 LSB at ss_hot, every conversion still valid. It is the planted model-row fault,
+judged on model_agreement at the four corners.
