@@ -160,3 +160,15 @@ run or test that covers it. Later cases found by reading the plan are added at t
        path its own tracks one empty track from the replica's.
      - channel bench on the extracted gate (second_photon, calibrated_error);
        the model's 31 charges one 125 ps step apart (inl, dnl)
+   * - 16
+     - The whole-channel decks ran at a charge tolerance of 0.1 pC a step to save
+       CPU time. At tt it moved single rundowns by up to 2.8 ns against 1e-14, the
+       4.2 and 4.5 ns ones long and the 5.1 ns one short, and the calibrated error
+       read 1.1 LSB where the circuit gives 0.5 to 0.625. The error had been taken
+       for the drawn gate's phase-dependent start delay.
+     - high
+     - The channel decks (the channel bench and the model bench's five intervals)
+       run at 3e-14, 1.39 times the CPU time. Latency and power stay at 1e-13,
+       whose error is far inside their limits.
+     - channel bench at tt with charge tolerances of 1e-13, 3e-14 and 1e-14
+       (signoff sim runs of 2026-12-20); calibrated_error in CI

@@ -194,6 +194,18 @@ measurement first allowed 60 ps there. It now takes out the common offset (the m
 over the slots, printed as pin_offset_ps) and holds each slot to 30 ps of it, as
 before the gate was drawn.
 
+The short 5.1 and 6.0 ns rundowns of that layout were not the gate's. The channel
+deck at tt on the same layout with the default charge tolerance (1e-14 in place of
+1e-13, reltol 1e-3 kept) put all five rundowns within 0.4 ns of a line and gave a
+calibrated error of 0.5 LSB; 3e-14 gave 0.625 LSB (signoff sim runs of 2026-12-20).
+At 1e-13 the 4.2 and 4.5 ns rundowns ran 2.7 to 2.8 ns long and the 5.1 ns one 1.1 ns
+short, which the calibration line turned into the 1.1 LSB. Forcing a time point
+every 10 ps through each charge window left the 1e-13 figures unchanged, so the error
+sits in the rundowns and trips, where a charge tolerance of 0.1 pC a step leaves the
+small nodes of the comparator and the clocked cells unchecked. The channel decks now
+run at 3e-14, which costs 1.39 times the CPU time of 1e-13; latency and power stay at
+1e-13, whose error is far inside their limits. The gate layout was not changed.
+
 ## Test mode moved the codes down by about two
 
 The start mux that lets TSTART replace PHOTON sits in the photon path and, matched by
