@@ -34,7 +34,7 @@ CAP when a branch turns on. The current devices are long-channel units.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-20 on this machine: `bash
-.ci/run` in a clean clone of commit cc924f4 with an empty HOME (the run named "CI
+.ci/run` in a clean clone of commit 18c6554 with an empty HOME (the run named "CI
 run" below). The core (runsrc, chgsrc, steer and the MIM capacitor) and the
 interval gate are their extracted layouts, while rstmux, comp and the output
 buffers are schematics. signoff marks a row "on the schematic" whenever any cell of
@@ -45,16 +45,16 @@ The five interval codes of that run, transistors (and the model):
 
 | Interval (ns) | 4.2 | 5.1 | 6.0 | 6.9 | 7.8 |
 |---|---|---|---|---|---|
-| tt | 34 (33) | 40 (41) | 48 (48) | 55 (55) | 62 (62) |
+| tt | 33 (33) | 40 (41) | 47 (48) | 55 (55) | 62 (62) |
 | ss_cold | 33 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
-| ss_hot | 34 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
-| ff_hot | 34 (34) | 40 (41) | 48 (48) | 55 (55) | 62 (62) |
+| ss_hot | 33 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
+| ff_hot | 34 (34) | 41 (41) | 48 (48) | 55 (55) | 62 (62) |
 
 | Row | Limit | Result (worst, where) | From | Status |
 |---|---|---|---|---|
 | function_typ, function | 5 valid, rising codes | 5 at every corner | extracted core and gate | met |
-| code_step | 112.5 to 137.5 ps | 127.7 to 132.8 ps (ss_cold) | extracted core and gate | met |
-| calibrated_error | at most 1 LSB | 0.55 to 1.1 LSB (tt) | extracted core and gate | missed at tt, open |
+| code_step | 112.5 to 137.5 ps | 126.1 to 128.5 ps (ss_cold) | extracted core and gate | met |
+| calibrated_error | at most 1 LSB | 0.175 to 0.625 LSB (tt) | extracted core and gate | met |
 | ratio_sigma | at most 1.5 % | 0.86 % (tt, 30 samples) | extracted core | met |
 | latency | at most 320 ns | 273.2 ns (tt) | extracted core and gate | met |
 | timing_noise | at most 40 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met |
@@ -64,7 +64,7 @@ The five interval codes of that run, transistors (and the model):
 | power_mw (goal) | at most 1.6 mW | 1.098 mW | analog plus controller | met |
 | inl | at most 1 LSB | 0.074 LSB (ss_cold) | model | met |
 | dnl | at most 0.3 LSB | 0.072 LSB (ss_cold) | model | met (stretch) |
-| model_agreement | at most 1 LSB | 1 LSB (tt, ss_hot, ff_hot) | model against transistors | met |
+| model_agreement | at most 1 LSB | 1 LSB (tt; 0 at the other corners) | model against transistors | met |
 | stability | at least 60 deg | 83.6 deg (ss_cold) | schematic blocks with the extracted wire loads | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | route_violations | 0 | 0 | controller, stock flow | met |
@@ -72,7 +72,7 @@ The five interval codes of that run, transistors (and the model):
 | capture_offset (own) | 0 to 0.15 ns | 0.025 to 0.065 ns | extracted gate, from its pins | met |
 | charge_residual (own) | at most 1 fC | 0.235 fC (ss_hot) | extracted core | met |
 | idle_leakage (own) | at most 2 nA | 0.014 nA (ff_hot) | extracted core | met |
-| second_photon (own) | at most 0.1 LSB | 0.116 LSB (ss_cold), no code changed | extracted core and gate | missed at ss_cold, open |
+| second_photon (own) | at most 0.1 LSB | 0.026 LSB (ss_hot), no code changed | extracted core and gate | met |
 | comparator_delay (own) | at most 15 ns | 8.66 ns (ss_hot) | schematic | met |
 | comparator_hysteresis (own) | at least 5 mV | 10.7 mV (ss_cold) | schematic | met |
 | reset_settling (own) | at most 12 ns | 8.62 ns (ss_hot) | schematic | met |
@@ -80,27 +80,24 @@ The five interval codes of that run, transistors (and the model):
 
 signoff/core.toml and signoff/gate.toml judged the drawn core and gate in the same
 CI run: zero DRC errors, LVS matches, their rows on the extracted netlists at every
-corner, and for the core the planted layout slip caught. Both verdicts were SIGNOFF
-PASS. The verdict of signoff/onarampstretch.toml was SIGNOFF FAIL in that run,
-because second_photon at ss_cold was not yet on signoff/pending; calibrated_error
-at tt was. The two planted faults of that configuration (the comparator's
-hysteresis switches on one gate net, and the controller latching from the first
-synchroniser stage) were caught.
+corner, and for the core the planted layout slip caught. All three verdicts of that
+run were SIGNOFF PASS, signoff/onarampstretch.toml's included: every row met at
+every corner, and its three planted faults caught. The comparator's hysteresis
+switches on one gate net failed comparator_hysteresis, the controller latching
+from the first synchroniser stage failed logic_bench, and the CMP route's load
+typed as 15p in place of 15f failed model_agreement at all four corners (11 to 16
+LSB), because the model's block decks load CMP with their own 15 fF.
 
-Two rows are missed on the drawn gate and stay open on signoff/pending. The gate's
-start delay still moves with the photon's phase against the clock, which shortens
-the 5.1 and 6.0 ns conversions at tt by 2 to 3 ns of rundown (calibrated error
-1.1 LSB), and a second photon on a clock edge moved the ss_cold rundown by 0.46 ns.
-The same benches on the schematic gate gave 0.1 to 0.5 LSB and 0.005 LSB. The whole
-story, with the three gate layouts, is in doc/failures.md. The model's INL and DNL
-fell from 0.46 and 0.34 LSB on the first gate layout to 0.074 and 0.072 LSB on this
-one.
+calibrated_error and second_photon had been missed in earlier runs (1.1 LSB at tt
+and 0.116 LSB at ss_cold), which were put down to the drawn gate. Runs of the
+channel deck at tt with three charge tolerances showed that the whole-channel decks'
+loose charge tolerance made those errors, not the gate (doc/failures.md): the
+channel decks now run at 3e-14. The gate layout is unchanged.
 
 The ideal-quantiser case of the calibration (gain within 10 %, every phase) gives
 0.675 LSB at worst, against the 0.66 LSB that the design review allots it. That
 test stays in tests/test_measure.py as a strict expected failure and is listed in
-signoff/pending. No planted circuit slip fails a model row yet (see
-signoff/pending and doc/failures.md).
+signoff/pending.
 
 No block is self-biased: every bias derives from IREF, so no start-up bench is
 needed. A1, the regulation amplifier of the charge source, is the only feedback
@@ -146,7 +143,11 @@ code density on transistors, and the full code density of 100000 arrivals runs o
 the model with the measured gain and offset (`MODEL_PARAMS` names the parameter
 file of a model bench run).
 
-The run of 2026-12-20 (build/sim/tester_tt, 117 CPU-minutes, two decks at a time):
+The run of 2026-12-20 (build/sim/tester_tt, 117 CPU-minutes, two decks at a time)
+was made on an earlier layout of the gate, with the tester deck's charge tolerance
+of 1e-13, which the channel bench has since shown to move single rundowns by up to
+2.8 ns (see Design notes). It has not been repeated, so its calibrated error below
+carries that numerical error:
 
 | Figure | Result |
 |---|---|
@@ -334,13 +335,22 @@ mode only in a RESET cycle, so the start mux never switches while the gate is
 armed. In ngspice the controller runs in Icarus through d_cosim, with bridges of a
 few picoseconds and a kit buffer on every output.
 
-The whole-channel decks set ngspice's charge tolerance to 0.1 pC a step, reltol to
-1e-3 and the KLU solver. ngspice forces its truncation-error factor to 1 when
-XSPICE devices are present, so Newton's tolerance sets the step. These settings
-halve the run time twice over, at a price: the rundowns move by about 1.2 ns (an
-offset of 0.3 LSB that the calibration removes) and the code step reads about 3 %
-high (130.3 against 126.4 ps on the model bench's five intervals at tt). The block
-benches keep reltol 1e-4.
+The whole-channel decks set reltol to 1e-3 and the KLU solver. ngspice forces its
+truncation-error factor to 1 when XSPICE devices are present, so Newton's
+tolerance sets the step. The charge tolerance sets the rest. The channel deck at
+tt on 2026-12-20, all else equal:
+
+| Charge tolerance | CPU time | Calibrated error | Code step | Worst rundown move against reltol 1e-4 |
+|---|---|---|---|---|
+| 1e-13 | 17.7 min | 1.1 LSB | 129.9 ps | 2.8 ns |
+| 3e-14 | 24.5 min | 0.625 LSB | 126.8 ps | 1.0 ns |
+| 1e-14 | 37.5 min | 0.5 LSB | 126.6 ps | 0.3 ns |
+| reltol 1e-4, default | 81 min | 0.5 LSB | 126.4 ps | reference |
+
+The channel bench and the model bench's five intervals run at 3e-14. The latency
+and power decks stay at 1e-13, which moves a single rundown by a few ns, far inside
+their limits. The block benches keep reltol 1e-4 and the default charge
+tolerance.
 
 The model (onarampstretch/model.py) follows the plan's equations. The charge is
 the transient charge slope of the core, with its residual against a line in T from
@@ -352,20 +362,29 @@ of them come from decks that the model bench runs at the corner it models.
 
 ## Run times
 
-The CI run took 23.0 minutes of wall time and 151 CPU-minutes on eight cores
-(`/usr/bin/time` around `.ci/run`). signoff/core.toml and signoff/gate.toml took
-about 3 minutes together, and the benches of signoff/onarampstretch.toml 20.7
-minutes, set by the four channel runs side by side. The plan's CPU budgets are
-still missed: a channel run on the extracted core and gate took about 20 minutes
-(8 in the plan), and the model bench 11 to 13 CPU-minutes a corner by its own count
-(5 in the plan), most of it the five intervals and the 31 charge runs, which run
-side by side.
+The CI run took 45.8 minutes of wall time and 240 CPU-minutes on eight cores
+(`/usr/bin/time` around `.ci/run`), against the specification's aim of 30 minutes;
+it is on signoff/pending. signoff/core.toml, signoff/gate.toml and the builds took
+about 2.5 minutes, the benches of signoff/onarampstretch.toml 27.2 minutes, set by
+the four channel runs (about 25 CPU-minutes each at a charge tolerance of 3e-14),
+and its planted faults 16.1 minutes. signoff runs a fault's row with two cores, so
+the model-row fault reran the model bench at its four corners two at a time, with
+half the machine idle. The plan's CPU budgets are still missed: a channel run took
+about 25 CPU-minutes (8 in the plan) and the model bench 13.7 to 14.8 CPU-minutes a
+corner by its own count (5 in the plan). A sampling profile of a channel run showed
+90 % of the time in ngspice's own code (the device models) and under 0.1 % in
+Icarus, so the time follows the number of devices: the extracted core keeps every
+finger and dummy as a device (229 against about 130 in the schematic). Drawing the
+core with fewer, wider fingers, and splitting the channel and model decks into
+conversions that run side by side, are where the time can be won back.
 
 | Run | Time | Where it was read |
 |---|---|---|
-| CI run, whole | 23.0 min wall, 151 CPU-min | `/usr/bin/time` around `.ci/run` |
+| CI run, whole | 45.8 min wall, 240 CPU-min | `/usr/bin/time` around `.ci/run` |
+| its onarampstretch.toml benches, and its faults | 27.2 min and 16.1 min | report.json of the CI run |
 | CI run of 74c9c37, with a model-row fault that reran the model bench at four corners | over 40 min, stopped | the fault alone took 20.8 min in report.json |
-| model bench, each corner | 11 to 13 CPU-min | the bench's own cpu_minutes in the CI run |
+| model bench, each corner | 13.7 to 14.8 CPU-min | the bench's own cpu_minutes in the CI run |
+| channel, tt, charge tolerance 1e-13, 3e-14, 1e-14 | 17.7, 24.5, 37.5 CPU-min | `/usr/bin/time` around `signoff sim`, 2026-12-20 |
 | flow | 3 to 3.5 min wall, under 4 CPU-min on two cores | `/usr/bin/time` around `bash flow/run.sh`, 2026-12-20 |
 | make tester | 117 CPU-min, 61 min wall at two runs at a time | the run of 2026-12-20 in build/sim/tester_tt |
 | channel, tt, reltol 1e-4, no KLU | 29 to 35 CPU-min | the CI runs of 59b42e3 and 52c787b |

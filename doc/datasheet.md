@@ -93,15 +93,15 @@ and offset.
 ## Results
 
 Every figure comes from the CI run of 2026-12-20: `bash .ci/run` on a clean clone
-of commit cc924f4, with the core and the interval gate as extracted layouts and
+of commit 18c6554, with the core and the interval gate as extracted layouts and
 rstmux, comp and the output buffers as schematics. The plots below were made from
 that run's folder. Worst means the corner nearest the limit.
 
 | Row | Limit | Result (worst) | Corner | From |
 |---|---|---|---|---|
 | Five valid, rising codes (function) | 5 | 5 | every corner | extracted core and gate |
-| Code step before calibration | 112.5 to 137.5 ps | 127.7 to 132.8 ps | ss_cold | extracted core and gate |
-| Error after two-point calibration | at most 1 LSB | 0.55 to 1.1 LSB, **missed** | tt | extracted core and gate |
+| Code step before calibration | 112.5 to 137.5 ps | 126.1 to 128.5 ps | ss_cold | extracted core and gate |
+| Error after two-point calibration | at most 1 LSB | 0.175 to 0.625 LSB | tt | extracted core and gate |
 | Ratio sigma under mismatch | at most 1.5 % | 0.86 % | tt, 30 samples | extracted core |
 | Latency, 8 ns interval | at most 320 ns | 273.2 ns | tt | extracted core and gate |
 | Timing noise | at most 40 ps (stretch 20) | 14.8 ps | tt, 85 C | extracted core, estimate from .noise |
@@ -110,7 +110,7 @@ that run's folder. Worst means the corner nearest the limit.
 | Total power (goal) | at most 1.6 mW | 1.098 mW | tt | analog plus controller |
 | INL, 100000 arrivals | at most 1 LSB | 0.074 LSB | ss_cold | model |
 | DNL, 100000 arrivals (stretch) | at most 0.3 LSB | 0.072 LSB | ss_cold | model |
-| Model against transistors | at most 1 LSB | 1 LSB | tt, ss_hot, ff_hot | model and extracted core and gate |
+| Model against transistors | at most 1 LSB | 1 LSB (0 at the other corners) | tt | model and extracted core and gate |
 | Phase margin of A1 | at least 60 deg | 83.6 deg | ss_cold | schematic blocks, extracted loads |
 | Controller bench and reset test | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus |
 | Routing, DRC and antenna violations | 0 | 0 | | routed controller |
@@ -118,20 +118,18 @@ that run's folder. Worst means the corner nearest the limit.
 | Capture offset (own row) | 0 to 0.15 ns | 0.025 to 0.065 ns | ff_hot | extracted gate, from its pins |
 | Charge residual, core alone (own row) | at most 1 fC | 0.235 fC | ss_hot | extracted core |
 | Idle leakage into CAP (own row) | at most 2 nA | 0.014 nA | ff_hot | extracted core |
-| Second photon (own row) | at most 0.1 LSB | 0.116 LSB, **missed** | ss_cold | extracted core and gate |
+| Second photon (own row) | at most 0.1 LSB | 0.026 LSB | ss_hot | extracted core and gate |
 | Comparator delay (own row) | at most 15 ns | 8.66 ns | ss_hot | schematic |
 | Comparator hysteresis (own row) | at least 5 mV | 10.7 mV | ss_cold | schematic |
 | Reset settling (own row) | at most 12 ns | 8.62 ns | ss_hot | schematic |
 | Follower error (own row) | at most 2 mV | 0.33 mV | ss_cold | schematic |
 
-The raw codes of the five intervals (4.2, 5.1, 6.0, 6.9 and 7.8 ns) were 34 40 48 55
-62 at tt and 33 40 47 54 61 at ss_cold. The two missed rows come from the drawn
-gate, whose start delay still moves with the photon's phase against the clock; the
-schematic gate met both (0.1 to 0.5 LSB and 0.005 LSB). They are listed as open in
-signoff/pending, and doc/failures.md gives the layouts tried.
+The raw codes of the five intervals (4.2, 5.1, 6.0, 6.9 and 7.8 ns) were 33 40 47 55
+62 at tt and 33 40 47 54 61 at ss_cold. Every row was met at every corner, and the
+verdict of the run was SIGNOFF PASS.
 
 The production procedure (`make tester`, run of 2026-12-20 at tt on an earlier gate
-layout) read 24 conversions back through TDO with no mismatch against CODE and
+layout and a looser charge tolerance, not repeated since) read 24 conversions back through TDO with no mismatch against CODE and
 measured a gain of 7.751 codes/ns (129.0 ps a code) and an offset of 1.398 codes.
 
 ## Curves
@@ -170,12 +168,10 @@ These are known and measured, and stay in the design as it stands:
 - BUSY is decoded from the state and the synchronised start, not taken from a
   flip-flop, so it can glitch at a state change. It sets the controller's worst
   setup slack.
-- On the drawn gate the photon-to-CHG delay still moves with the photon's phase
-  against CLK. It sets the calibrated error of 1.1 LSB at tt, above the 1 LSB
-  limit (doc/failures.md).
 - The timing noise is an estimate from .noise on the capacitor, the sources and the
   comparator, because ngspice has no periodic noise analysis and its devices are
   silent in a transient.
-- The whole-channel benches run at reltol 1e-3, which moves every rundown by about
-  0.3 LSB (an offset) and limits how closely the transistor codes can be compared
-  with the model.
+- The whole-channel benches run at reltol 1e-3 and a charge tolerance of 3e-14,
+  which moves single rundowns by up to 1 ns (0.25 LSB) against reltol 1e-4, mostly
+  as an offset, and limits how closely the transistor codes can be compared with
+  the model.
