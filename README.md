@@ -342,7 +342,7 @@ tt on 2026-12-20, all else equal:
 
 | Charge tolerance | CPU time | Calibrated error | Code step | Worst rundown move against reltol 1e-4 |
 |---|---|---|---|---|
-| 1e-13 | 17.7 min | 1.1 LSB | 129.9 ps | 2.8 ns |
+| 1e-13 | 17.7 min | 1.1 LSB | 130.0 ps | 2.8 ns |
 | 3e-14 | 24.5 min | 0.625 LSB | 126.8 ps | 1.0 ns |
 | 1e-14 | 37.5 min | 0.5 LSB | 126.6 ps | 0.3 ns |
 | reltol 1e-4, default | 81 min | 0.5 LSB | 126.4 ps | reference |
@@ -382,6 +382,7 @@ conversions that run side by side, are where the time can be won back.
 |---|---|---|
 | CI run, whole | 45.8 min wall, 240 CPU-min | `/usr/bin/time` around `.ci/run` |
 | its onarampstretch.toml benches, and its faults | 27.2 min and 16.1 min | report.json of the CI run |
+| CI run of 5fd7239 (README and datasheet added), whole | 44.3 min wall, 229 CPU-min, the same figures | `/usr/bin/time` around `.ci/run` in a clean clone, empty HOME |
 | CI run of 74c9c37, with a model-row fault that reran the model bench at four corners | over 40 min, stopped | the fault alone took 20.8 min in report.json |
 | model bench, each corner | 13.7 to 14.8 CPU-min | the bench's own cpu_minutes in the CI run |
 | channel, tt, charge tolerance 1e-13, 3e-14, 1e-14 | 17.7, 24.5, 37.5 CPU-min | `/usr/bin/time` around `signoff sim`, 2026-12-20 |
