@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import json
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -290,10 +291,13 @@ def density(parameters, events=EVENTS):
 
 # Command line
 
-def run_benches(corners, out, jobs=1):
+def run_benches(corners, out, jobs=1, agreement=False):
     """Run the model bench through signoff at each corner, up to jobs side by side, and return
-    the parameter files that the runs wrote. signoff also exits non-zero when a row is not met,
-    so that alone only draws a warning once the parameters are there."""
+    the parameter files that the runs wrote. Without the agreement the bench runs its block
+    decks alone, which is all the parameters need. signoff also exits non-zero when a row is
+    not met (and the agreement row has no figure without the transistor intervals), so that
+    alone only draws a warning once the parameters are there."""
+    environment = {**os.environ, "MODEL_BENCH_BLOCKS_ONLY": "0" if agreement else "1"}
     waiting, running, found = list(corners), [], {}
     while waiting or running:
         while waiting and len(running) < jobs:
@@ -305,10 +309,10 @@ def run_benches(corners, out, jobs=1):
             command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(folder.relative_to(ROOT)), "-j", "1"]
             log = folder.parent / f"{corner}.signoff.log"
             with log.open("w") as handle:
-                process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+                process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, env=environment)
             running.append((corner, path, log, process))
         corner, path, log, process = running.pop(0)
-        if process.wait() != 0:
+        if process.wait() != 0 and agreement:
             print(f"model: signoff sim exited {process.returncode} at {corner}; see {log}", file=sys.stderr)
         if not path.is_file():
             for *_, other in running:
@@ -316,6 +320,22 @@ def run_benches(corners, out, jobs=1):
             raise ModelError(f"the model bench wrote no parameters at {corner}; see {log}")
         found[corner] = path
     return [found[corner] for corner in corners]
+
+
+def agreement_figures(corners, out):
+    """The agreement row's figure of each corner's run, from the table that signoff wrote."""
+    figures = {}
+    for corner in corners:
+        table = ROOT / out / corner / "spec" / "values.csv"
+        if not table.is_file():
+            raise ModelError(f"no {table}: the model bench did not finish at {corner}")
+        for line in table.read_text().splitlines()[1:]:
+            row, where, value, *_ = line.split(",")
+            if row == "model_agreement" and where == corner:
+                figures[corner] = float(value)
+        if corner not in figures:
+            raise ModelError(f"{table} holds no model_agreement figure at {corner}")
+    return figures
 
 
 def plot(results, path, width_px=800):
@@ -364,6 +384,8 @@ def main(argv=None):
     parser.add_argument("--no-plot", action="store_true", help="write no PNG")
     parser.add_argument("--out", default="build/model", help="folder of the bench runs")
     parser.add_argument("--jobs", type=int, default=1, help="bench runs side by side, one ngspice each")
+    parser.add_argument("--agreement", action="store_true",
+                        help="also run the five intervals on transistors and print the model's agreement with them")
     arguments = parser.parse_args(argv)
     if arguments.events < 1000:
         parser.error("a code density needs 1000 events or more")
@@ -378,7 +400,13 @@ def main(argv=None):
                                  f"one file each; the files hold {', '.join(p.corner for p in sets)}")
             chosen = [given[corner] for corner in corners]
         else:
-            chosen = [load(path) for path in run_benches(corners, arguments.out, max(1, arguments.jobs))]
+            what = ("block decks and the five intervals on transistors" if arguments.agreement
+                    else "block decks alone (--agreement adds the five intervals on transistors)")
+            print(f"model bench at {', '.join(corners)}: {what}")
+            chosen = [load(path) for path in run_benches(corners, arguments.out, max(1, arguments.jobs), arguments.agreement)]
+            if arguments.agreement:
+                for corner, value in agreement_figures(corners, arguments.out).items():
+                    print(f"agreement_lsb = {value:g} at {corner}")
         results = [density(parameters, arguments.events) for parameters in chosen]
         errors = [calibration_error(result.intervals, result.codes, *arguments.calibration, result.trim)
                   if arguments.calibration else None for result in results]

@@ -1,6 +1,5 @@
 """Model bench: block decks for the model's parameters, the five intervals on transistors, and the model on both."""
 
-import concurrent.futures
 import dataclasses
 import json
 import os
@@ -19,6 +18,9 @@ from .measure import CLOCK_PERIOD_NS, INTERVALS_NS, MeasurementError, finite_num
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 PARAMETER_FILE = "model_params.json"
+
+# set to 1 by the model command, which needs only the parameters
+BLOCKS_ONLY = "MODEL_BENCH_BLOCKS_ONLY"
 
 # ngspice time limit of one deck, well above the longest (the channel deck)
 DECK_MINUTES = 60
@@ -99,9 +101,8 @@ def assemble(deck, header, netlist, folder, extra=()):
 
 
 def run_deck(name, header, netlist, folder, deck=None, extra=()):
-    """Run one deck in the run folder. Returns its log and its wall seconds (decks run side by
-    side, so the CPU time is only known for the whole bench); any ngspice error or failed
-    measure raises."""
+    """Run one deck in the run folder. Returns its log and its wall seconds; any ngspice error
+    or failed measure raises."""
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck) if deck else DECKS / f"{name}.sp"
     target = folder / f"model_{name}.sp"
@@ -278,6 +279,14 @@ def environment(name):
     return value
 
 
+def blocks_only():
+    """The model command asks for the block decks alone, to give the code density its parameters."""
+    value = os.environ.get(BLOCKS_ONLY, "")
+    if value not in ("", "0", "1"):
+        raise BenchError(f"{BLOCKS_ONLY} must be 0 or 1, not {value!r}")
+    return value == "1"
+
+
 def main():
     started = time.process_time()
     try:
@@ -285,26 +294,25 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         corner = environment("SIGNOFF_CORNER")
+        skip_transistors = blocks_only()
 
-        # The five intervals on transistors need nothing from the block decks, so they run
-        # beside them, two ngspice processes of one thread each.
+        # one ngspice at a time: signoff gives a bench one core
         logs, seconds = {}, {}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            transistors = pool.submit(run_deck, "channel", header, netlist, folder)
-            for name in ("gate", "core"):
-                logs[name], seconds[name] = run_deck(name, header, netlist, folder)
-            slope = ramp_slope(logs["core"])
-            logs["comp"], seconds["comp"] = run_deck("comp", header, netlist, folder,
-                                                     extra=[f".param ramp_slope={slope * 1e6:.6g}"])
-            logs["noise"], seconds["noise"] = run_deck("noise", header, netlist, folder)
-            found = parameters(corner, logs, slope, folder)
-            document = {**model.to_dict(found), "rundown_slope_mv_ns": slope}
-            (folder / PARAMETER_FILE).write_text(json.dumps(document, indent=1) + "\n")
+        for name in ("gate", "core"):
+            logs[name], seconds[name] = run_deck(name, header, netlist, folder)
+        slope = ramp_slope(logs["core"])
+        logs["comp"], seconds["comp"] = run_deck("comp", header, netlist, folder,
+                                                 extra=[f".param ramp_slope={slope * 1e6:.6g}"])
+        logs["noise"], seconds["noise"] = run_deck("noise", header, netlist, folder)
+        found = parameters(corner, logs, slope, folder)
+        document = {**model.to_dict(found), "rundown_slope_mv_ns": slope}
+        (folder / PARAMETER_FILE).write_text(json.dumps(document, indent=1) + "\n")
 
-            logs["channel"], seconds["channel"] = transistors.result()
-        intervals, transistor, trips = channel_codes(logs["channel"])
-        worst_code, predicted = agreement(found, intervals, transistor)
-        trip_error = (model.trip_ns(found, intervals) - trips) / found.clock_period_ns
+        if not skip_transistors:
+            logs["channel"], seconds["channel"] = run_deck("channel", header, netlist, folder)
+            intervals, transistor, trips = channel_codes(logs["channel"])
+            worst_code, predicted = agreement(found, intervals, transistor)
+            trip_error = (model.trip_ns(found, intervals) - trips) / found.clock_period_ns
 
         spread = model.density(found)
     except (BenchError, model.ModelError) as error:
@@ -312,20 +320,25 @@ def main():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = children.ru_utime + children.ru_stime + time.process_time() - started
-    print(f"agreement_lsb = {worst_code:g}")
+    if skip_transistors:
+        print(f"model bench at {corner}: block decks only, the five intervals on transistors were not run, "
+              "so there is no agreement figure", file=sys.stderr)
+    else:
+        print(f"agreement_lsb = {worst_code:g}")
     print(f"inl_lsb = {spread.inl_lsb:.6g}")
     print(f"dnl_lsb = {spread.dnl_lsb:.6g}")
-    for number, (ours, theirs) in enumerate(zip(predicted, transistor), 1):
-        print(f"model_code_{number} = {ours}")
-        print(f"transistor_code_{number} = {theirs}")
-    print(f"trip_error_lsb = {model.worst(trip_error):.4g}")
+    if not skip_transistors:
+        for number, (ours, theirs) in enumerate(zip(predicted, transistor), 1):
+            print(f"model_code_{number} = {ours}")
+            print(f"transistor_code_{number} = {theirs}")
+        print(f"trip_error_lsb = {model.worst(trip_error):.4g}")
     print(f"code_step_ps = {model.code_step_ps(found):.5g}")
     print(f"timing_noise_ps = {found.timing_noise_ps:.4g}")
     print(f"capture_offset_ns = {found.capture_offset_ns:.4g}")
     print(f"cpu_minutes = {cpu_s / 60:.3g}")
     times = ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items())
-    print(f"model bench at {corner}: decks took {times} of wall time; trip errors {', '.join(f'{e:+.3f}' for e in trip_error)} LSB",
-          file=sys.stderr)
+    trips = "" if skip_transistors else f"; trip errors {', '.join(f'{e:+.3f}' for e in trip_error)} LSB"
+    print(f"model bench at {corner}: decks took {times} of wall time{trips}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -283,6 +283,41 @@ def test_command_line_refuses_a_garbled_calibration():
         model.main(["--params", str(CASES / "model_params_tt.json"), "--calibration", "8"])
 
 
+def write_values(folder, corner, rows):
+    table = folder / corner / "spec" / "values.csv"
+    table.parent.mkdir(parents=True)
+    table.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},LSB,configured\n"
+                                                           for row, where, value in rows))
+
+
+def test_agreement_is_read_for_each_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    write_values(tmp_path / "out", "ss_cold", [("inl", "ss_cold", 0.07), ("model_agreement", "ss_cold", 1)])
+    write_values(tmp_path / "out", "ss_hot", [("model_agreement", "ss_hot", 0), ("dnl", "ss_hot", 0.3)])
+    assert model.agreement_figures(["ss_cold", "ss_hot"], "out") == {"ss_cold": 1.0, "ss_hot": 0.0}
+
+
+def test_agreement_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(ModelError):
+        model.agreement_figures(["tt"], "out")
+    write_values(tmp_path / "out", "tt", [("inl", "tt", 0.07), ("model_agreement", "ss_hot", 1)])
+    with pytest.raises(ModelError):
+        model.agreement_figures(["tt"], "out")
+
+
+@pytest.mark.parametrize("value, wanted", [("", False), ("0", False), ("1", True)])
+def test_blocks_only_is_asked_by_name(monkeypatch, value, wanted):
+    monkeypatch.setenv(model_bench.BLOCKS_ONLY, value)
+    assert model_bench.blocks_only() is wanted
+
+
+def test_blocks_only_refuses_another_value(monkeypatch):
+    monkeypatch.setenv(model_bench.BLOCKS_ONLY, "yes")
+    with pytest.raises(BenchError):
+        model_bench.blocks_only()
+
+
 def test_plot_is_a_small_png(tmp_path):
     pytest.importorskip("matplotlib")
     path = tmp_path / "density.png"

@@ -1,0 +1,4 @@
+One conversion: chgtol 3e-14, reltol 1e-3, KLU
+.option chgtol=3e-14 reltol=1e-3 klu
+.param max_step=250p
+.include ../conversion.inc
