@@ -14,7 +14,10 @@ Rvref vref_source vref 200
 Cvref vref 0 20p
 
 * clock, 250 MHz, through a kit clock buffer
-Vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+* A smooth square wave, rising through half supply at 1.025 ns and every 4 ns after.
+* Each corner of a pulse source is a breakpoint, which restarts the time step at a few ps
+* and took about 25 of the 41 time points a clock period of a whole-channel run.
+Bclock clock_source 0 V={vdd}/2*(1+tanh(10*sin(2*pi*250e6*(time-1.025n))))
 Rclock clock_source clock_drive 50
 Xclock_buffer clock_drive 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
