@@ -1,4 +1,4 @@
-* Conversion controller: rtl/ctrl.sv in Icarus through d_cosim, with kit buffers on its outputs
+* Conversion controller: rtl/ctrl.sv in Icarus through d_cosim, with kit buffers on the gate's inputs
 .subckt ctrl VDDD VSS CLK RST_N START STOP CMP TEST TSTART ARM HOLD TMODE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VALID BUSY OVF TDO
 
 * input bridges
@@ -13,22 +13,16 @@ acontroller [d_tstart d_test d_cmp d_stop d_start d_rst_n d_clk] [d_tdo d_ovf d_
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"]
 
 * output bridges
-abridge_out [d_tdo d_ovf d_busy d_valid d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_tmode d_hold d_arm] [a_tdo a_ovf a_busy a_valid a_code6 a_code5 a_code4 a_code3 a_code2 a_code1 a_code0 a_tmode a_hold a_arm] bridge_out
+* ARM, HOLD and TMODE drive the gate's flip-flops and mux, so they leave through kit
+* buffers. CODE, VALID, BUSY, OVF and TDO go only to pins, whose drive is the routed
+* controller's (timed by the flow), so their bridges drive the pins directly.
+abridge_gate [d_tmode d_hold d_arm] [a_tmode a_hold a_arm] bridge_out
+abridge_pins [d_tdo d_ovf d_busy d_valid d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [TDO OVF BUSY VALID CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
-* output buffers on VDDD
+* gate inputs on VDDD
 Xbuf_arm a_arm VSS VSS VDDD VDDD ARM sky130_fd_sc_hd__buf_2
 Xbuf_hold a_hold VSS VSS VDDD VDDD HOLD sky130_fd_sc_hd__buf_2
 Xbuf_tmode a_tmode VSS VSS VDDD VDDD TMODE sky130_fd_sc_hd__buf_2
-Xbuf_code0 a_code0 VSS VSS VDDD VDDD CODE0 sky130_fd_sc_hd__buf_2
-Xbuf_code1 a_code1 VSS VSS VDDD VDDD CODE1 sky130_fd_sc_hd__buf_2
-Xbuf_code2 a_code2 VSS VSS VDDD VDDD CODE2 sky130_fd_sc_hd__buf_2
-Xbuf_code3 a_code3 VSS VSS VDDD VDDD CODE3 sky130_fd_sc_hd__buf_2
-Xbuf_code4 a_code4 VSS VSS VDDD VDDD CODE4 sky130_fd_sc_hd__buf_2
-Xbuf_code5 a_code5 VSS VSS VDDD VDDD CODE5 sky130_fd_sc_hd__buf_2
-Xbuf_code6 a_code6 VSS VSS VDDD VDDD CODE6 sky130_fd_sc_hd__buf_2
-Xbuf_valid a_valid VSS VSS VDDD VDDD VALID sky130_fd_sc_hd__buf_2
-Xbuf_busy a_busy VSS VSS VDDD VDDD BUSY sky130_fd_sc_hd__buf_2
-Xbuf_ovf a_ovf VSS VSS VDDD VDDD OVF sky130_fd_sc_hd__buf_2
-Xbuf_tdo a_tdo VSS VSS VDDD VDDD TDO sky130_fd_sc_hd__buf_2
 .ends
