@@ -8,9 +8,9 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout plots core logic typ corners mc tester tables test pytest signoff clean
+.PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff clean
 
-all: rtl layout
+all: rtl layout lean
 
 rtl: build/rtl/ctrl.vvp
 
@@ -33,6 +33,19 @@ build/layout/gate.gds: layout/gate.py layout/steer.py analog/gate.spice
 build/layout/core.gds: layout/core.py layout/devices.py layout/tracks.py build/layout/steer.gds
 	$(PYTHON) layout/core.py
 
+# The configurations simulate these lean netlists of the drawn cells. Magic's own extraction
+# comes from layout/magic.toml, which names no extracted netlist: where that key is set,
+# signoff extract copies the project's netlist in place of Magic's.
+lean: build/lean/core.spice build/lean/gate.spice
+
+build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.spice)
+	$(SIGNOFF) extract layout/magic.toml $* --to build/magic
+
+build/lean/%.spice: build/magic/%.spice onarampstretch/lean_netlist.py
+	$(PYTHON) -m onarampstretch.lean_netlist $< $@
+
+.SECONDARY: build/magic/core.spice build/magic/gate.spice
+
 # needs KLayout's Python module
 # RUN names the signoff out folder that the datasheet's curves come from
 RUN ?= build/signoff/onarampstretch
@@ -46,7 +59,7 @@ plots: layout
 	  --params $(RUN)/spec/model/ss_hot/model_params.json --plot doc/plots/model_inl_dnl.png
 
 # the drawn core: DRC, LVS and its own row, then the benches that hold it at every corner
-core: rtl layout
+core: rtl lean
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) sim $(CONFIG) mirror charge noise latency channel --corner $(CORNERS) -j $(JOBS) --out build/sim/core
 
@@ -61,15 +74,15 @@ flow:
 benches/power_photons.inc: onarampstretch/photons.py
 	$(PYTHON) -m onarampstretch.photons > $@
 
-typ: rtl
+typ: rtl lean
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt -j 1 --out build/sim/typ
 
 # one ngspice thread a run, the runs side by side
-corners: rtl
+corners: rtl lean
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNERS) -j $(JOBS) --out build/sim/corners
 
 # fixed seeds 1 to 8; each sample's figures come from its own run log
-mc: rtl
+mc: rtl lean
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/sim/mc
 	for run in build/sim/mc/spec/channel/tt_sample_*; do \
 	  figures=$$(SIGNOFF_DIR=$$run $(PYTHON) -m onarampstretch.channel_post) || exit 1; \
@@ -81,10 +94,10 @@ mc: rtl
 MODEL_PARAMS ?= build/model/tt/spec/model/tt/model_params.json
 
 # the model bench at tt, when no parameter file is given
-build/model/tt/spec/model/tt/model_params.json:
+build/model/tt/spec/model/tt/model_params.json: | rtl lean
 	$(PYTHON) -m onarampstretch.model --corner tt --events 100000 --out build/model --no-plot
 
-tester: rtl layout $(MODEL_PARAMS)
+tester: rtl lean $(MODEL_PARAMS)
 	$(SIGNOFF) sim tester/tester.toml tester --corner tt --at batch=0,1,2,3,4,5 -j $(JOBS) --out build/sim/tester_tt
 	$(PYTHON) -m onarampstretch.tester build/sim/tester_tt --model-params $(MODEL_PARAMS)
 
@@ -94,7 +107,7 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl lean
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: rtl layout pytest signoff

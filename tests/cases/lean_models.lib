@@ -1,0 +1,5 @@
+* Made-up model bins for tests/test_lean_netlist.py
+
+.lib tt
+.include lean_bins.spice
+.endl tt
