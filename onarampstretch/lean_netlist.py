@@ -12,7 +12,7 @@ GENERATOR = "onarampstretch/lean_netlist.py"
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_SECTION = "tt"
 
-MOS_KEYS = {"w", "l", "ad", "as", "pd", "ps"}
+MOS_KEYS = {"w", "l", "nf", "ad", "as", "pd", "ps"}
 AREA_KEYS = ("ad", "as", "pd", "ps")
 RESISTOR_KEYS = {"w", "l"}
 
@@ -237,44 +237,25 @@ def mergeable_mos(device):
     return is_mos(device.model) and set(device.params) <= MOS_KEYS
 
 
+def fingers(device):
+    return device.value("nf") if "nf" in device.params else 1.0
+
+
 def merge_mos(group):
-    """One device of the group's summed width and junctions, named and oriented as its first."""
+    """One device of the group's summed width, fingers and junctions, named and oriented as its first."""
     first = group[0]
     drain, source = first.nodes[0], first.nodes[2]
-    totals = dict.fromkeys(("w", *AREA_KEYS), 0.0)
+    totals = dict.fromkeys(("w", "nf", *AREA_KEYS), 0.0)
     for device in group:
         totals["w"] += device.value("w")
+        totals["nf"] += fingers(device)
         swapped = device.nodes[0] != drain
         for key in AREA_KEYS:
-            other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key]
-            taken = other if swapped else key
+            taken = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
             totals[key] += device.value(taken) if taken in device.params else 0.0
-    params = {}
-    for key in first.params:
-        params[key] = spice_number(totals[key]) if key in totals else first.params[key]
+    params = {key: spice_number(totals[key]) if key in totals else value for key, value in first.params.items()}
+    params["nf"] = spice_number(totals["nf"])
     return Device(first.name, [drain, first.nodes[1], source, first.nodes[3]], first.model, params, first.where)
-
-
-def split_for_bins(group, bins, notes):
-    """The group as one device, or in the fewest runs of whole fingers that each have a bin."""
-    first = group[0]
-    length = first.value("l")
-    if bins is None or has_bin(bins, first.model, length, sum(device.value("w") for device in group)):
-        return [group]
-    parts, current = [], []
-    for device in group:
-        trial = current + [device]
-        if current and not has_bin(bins, first.model, length, sum(one.value("w") for one in trial)):
-            parts.append(current)
-            trial = [device]
-        current = trial
-    parts.append(current)
-    for part in parts:
-        if len(part) > 1 and not has_bin(bins, first.model, length, sum(one.value("w") for one in part)):
-            raise NetlistError(f"{first.where}: no bin of {first.model} takes the fingers of {first.name}")
-    notes.append(f"{first.name}: summed W {spice_number(sum(d.value('w') for d in group))} has no bin of {first.model} "
-                 f"at L {first.params['l']}, kept as {len(parts)} devices of {' '.join(str(len(part)) for part in parts)} fingers")
-    return parts
 
 
 def chain_key(device):
@@ -282,13 +263,13 @@ def chain_key(device):
     return device.model.lower(), width, tuple(device.nodes[2:])
 
 
-def resistor_chains(devices, wires, capacitors, ports):
+def resistor_chains(devices, wires, ports):
     """Runs of two or more resistor segments joined at nodes that nothing else but capacitors touches."""
     touches = defaultdict(list)
     for device in devices:
         for position, node in enumerate(device.nodes):
             touches[node].append((device, position))
-    for name, a, b, _ in wires:
+    for _, a, b, _ in wires:
         touches[a].append((None, 0))
         touches[b].append((None, 0))
 
@@ -329,6 +310,8 @@ def resistor_chains(devices, wires, capacitors, ports):
 
 def merge_chain(segments, nodes):
     """The merged resistor, and {inner node: [(end, weight)]} that shares its capacitance between the ends."""
+    # The kit's model gives each segment a head resistance of its own, and the merged
+    # resistor keeps one, so it reads lower than the chain it replaces.
     lengths = [segment.value("l") for segment in segments]
     total = sum(lengths)
     first = segments[0]
@@ -343,10 +326,9 @@ def merge_chain(segments, nodes):
     return merged, shares
 
 
-def lean(netlist, bins=None):
+def lean(netlist, bins):
     """(device lines, wire lines, capacitor lines, summary, notes) of the lean netlist."""
     ports = set(netlist.ports)
-    notes = []
     kept = [device for device in netlist.devices if not (is_mos(device.model) and shorted(device))]
     dummies = len(netlist.devices) - len(kept)
 
@@ -354,7 +336,8 @@ def lean(netlist, bins=None):
     for device in kept:
         if mergeable_mos(device):
             d, g, s, b = device.nodes
-            key = (device.model.lower(), round(device.value("l"), 9), g, b, frozenset((d, s)))
+            finger = device.value("w") / fingers(device)
+            key = (device.model.lower(), round(device.value("l"), 9), round(finger, 9), g, b, frozenset((d, s)))
         else:
             key = id(device)
         if key not in groups:
@@ -365,10 +348,15 @@ def lean(netlist, bins=None):
         group = groups[key]
         if len(group) == 1:
             merged.append(group[0])
-        else:
-            merged.extend(merge_mos(part) if len(part) > 1 else part[0] for part in split_for_bins(group, bins, notes))
+            continue
+        device = merge_mos(group)
+        # ngspice picks the bin from W/nf, so a merged device takes its fingers' bin
+        if not has_bin(bins, device.model, device.value("l"), device.value("w") / fingers(device)):
+            raise NetlistError(f"{device.where}: no bin of {device.model} takes the fingers of {device.name} "
+                               f"(W {device.params['w']}, nf {device.params['nf']}, L {device.params['l']})")
+        merged.append(device)
 
-    chains = resistor_chains(merged, netlist.wires, netlist.capacitors, ports)
+    chains = resistor_chains(merged, netlist.wires, ports)
     replaced, shares = {}, {}
     for segments, nodes in chains:
         resistor, share = merge_chain(segments, nodes)
@@ -400,8 +388,7 @@ def lean(netlist, bins=None):
                f"MOS {mos_in} to {mos_out}, resistors {resistors_in} to {resistors_out}; "
                f"capacitors {len(netlist.capacitors)} to {len(capacitors)}, "
                f"{total_in * 1e15:.4g} fF to {sum(farads.values()) * 1e15:.4g} fF")
-    if lost:
-        notes.append(f"{lost * 1e15:.3g} fF between nodes of one resistor chain now lies across one net and is left out")
+    notes = [f"{lost * 1e15:.3g} fF between nodes of one resistor chain now lies across one net and is left out"] if lost else []
     return [device.text() for device in devices], [" ".join(map(str, wire[:3])) + f" {wire[3]:.6g}" for wire in netlist.wires], \
         capacitors, summary, notes
 

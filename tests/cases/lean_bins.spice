@@ -1,4 +1,4 @@
-* Made-up bins: nfet_01v8 up to 4 um wide, pfet_01v8 up to 100 um
+* Made-up bins: nfet_01v8 from 0.42 to 4 um wide, pfet_01v8 up to 100 um
 .subckt sky130_fd_pr__nfet_01v8 d g s b mult=1
 .param l=1 w=1 ad=0 as=0 pd=0 ps=0
 msky130_fd_pr__nfet_01v8 d g s b nshort_model l={l} w={w} ad={ad} as={as} pd={pd} ps={ps}
