@@ -14,7 +14,6 @@ KIT_SECTION = "tt"
 
 MOS_KEYS = {"w", "l", "nf", "ad", "as", "pd", "ps"}
 AREA_KEYS = ("ad", "as", "pd", "ps")
-RESISTOR_KEYS = {"w", "l"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
@@ -258,77 +257,8 @@ def merge_mos(group):
     return Device(first.name, [drain, first.nodes[1], source, first.nodes[3]], first.model, params, first.where)
 
 
-def chain_key(device):
-    width = device.value("w") if "w" in device.params else None
-    return device.model.lower(), width, tuple(device.nodes[2:])
-
-
-def resistor_chains(devices, wires, ports):
-    """Runs of two or more resistor segments joined at nodes that nothing else but capacitors touches."""
-    touches = defaultdict(list)
-    for device in devices:
-        for position, node in enumerate(device.nodes):
-            touches[node].append((device, position))
-    for _, a, b, _ in wires:
-        touches[a].append((None, 0))
-        touches[b].append((None, 0))
-
-    def candidate(device):
-        return is_resistor(device.model) and set(device.params) <= RESISTOR_KEYS and device.nodes[0] != device.nodes[1]
-
-    inner = set()
-    for node, found in touches.items():
-        if node in ports or len(found) != 2:
-            continue
-        (one, at_one), (two, at_two) = found
-        if one is None or two is None or one is two or at_one > 1 or at_two > 1:
-            continue
-        if candidate(one) and candidate(two) and chain_key(one) == chain_key(two):
-            inner.add(node)
-
-    chains, used = [], set()
-    for device in devices:
-        if not candidate(device) or id(device) in used:
-            continue
-        ends = [node for node in device.nodes[:2] if node not in inner]
-        if len(ends) == 2 or not ends:
-            continue
-        # walk from the end that is not inner
-        start = ends[0]
-        node, current, segments, nodes = start, device, [], [start]
-        while True:
-            segments.append(current)
-            used.add(id(current))
-            node = current.nodes[1] if current.nodes[0] == node else current.nodes[0]
-            nodes.append(node)
-            if node not in inner:
-                break
-            current = next(one for one, _ in touches[node] if one is not current)
-        chains.append((segments, nodes))
-    return chains
-
-
-def merge_chain(segments, nodes):
-    """The merged resistor, and {inner node: [(end, weight)]} that shares its capacitance between the ends."""
-    # The kit's model gives each segment a head resistance of its own, and the merged
-    # resistor keeps one, so it reads lower than the chain it replaces.
-    lengths = [segment.value("l") for segment in segments]
-    total = sum(lengths)
-    first = segments[0]
-    params = dict(first.params)
-    params["l"] = spice_number(total)
-    merged = Device(first.name, [nodes[0], nodes[-1], *first.nodes[2:]], first.model, params, first.where)
-    # Each inner node's capacitance goes to the two ends in proportion to how near it lies to each.
-    shares, along = {}, 0.0
-    for node, length in zip(nodes[1:-1], lengths):
-        along += length
-        shares[node] = [(nodes[0], 1 - along / total), (nodes[-1], along / total)]
-    return merged, shares
-
-
 def lean(netlist, bins):
     """(device lines, wire lines, capacitor lines, summary, notes) of the lean netlist."""
-    ports = set(netlist.ports)
     kept = [device for device in netlist.devices if not (is_mos(device.model) and shorted(device))]
     dummies = len(netlist.devices) - len(kept)
 
@@ -356,27 +286,13 @@ def lean(netlist, bins):
                                f"(W {device.params['w']}, nf {device.params['nf']}, L {device.params['l']})")
         merged.append(device)
 
-    chains = resistor_chains(merged, netlist.wires, ports)
-    replaced, shares = {}, {}
-    for segments, nodes in chains:
-        resistor, share = merge_chain(segments, nodes)
-        shares.update(share)
-        replaced[id(segments[0])] = resistor
-        for segment in segments[1:]:
-            replaced[id(segment)] = None
-    devices = [replaced.get(id(device), device) for device in merged]
-    devices = [device for device in devices if device is not None]
+    # Resistor segments stay as drawn: the kit's model gives each its own head resistance,
+    # and one merged resistor read 9 % low (RREF 111.4 against 122.0 kOhm at tt).
+    devices = merged
 
     farads = defaultdict(float)
-    lost = 0.0
     for _, a, b, value in netlist.capacitors:
-        for one, weight_one in shares.get(a, [(a, 1.0)]):
-            for two, weight_two in shares.get(b, [(b, 1.0)]):
-                part = value * weight_one * weight_two
-                if one == two:
-                    lost += part
-                else:
-                    farads[tuple(sorted((one, two)))] += part
+        farads[tuple(sorted((a, b)))] += value
     capacitors = [f"Cw{n} {a} {b} {value:.6g}" for n, ((a, b), value) in enumerate(sorted(farads.items()))]
 
     mos_in = sum(map(is_mos, (device.model for device in netlist.devices)))
@@ -388,7 +304,7 @@ def lean(netlist, bins):
                f"MOS {mos_in} to {mos_out}, resistors {resistors_in} to {resistors_out}; "
                f"capacitors {len(netlist.capacitors)} to {len(capacitors)}, "
                f"{total_in * 1e15:.4g} fF to {sum(farads.values()) * 1e15:.4g} fF")
-    notes = [f"{lost * 1e15:.3g} fF between nodes of one resistor chain now lies across one net and is left out"] if lost else []
+    notes = []
     return [device.text() for device in devices], [" ".join(map(str, wire[:3])) + f" {wire[3]:.6g}" for wire in netlist.wires], \
         capacitors, summary, notes
 

@@ -100,24 +100,15 @@ def test_header_ports_and_counts(tmp_path, capsys):
     assert "14 devices in, 8 out: 2 shorted dummies dropped" in capsys.readouterr().out
 
 
-def test_series_chain_merged_and_its_capacitance_moved_to_the_ends(tmp_path):
+def test_resistor_segments_stay_as_drawn(tmp_path):
     code, output = run("lean_chain.spice", tmp_path)
     assert code == 0
     found = devices(output)
-    assert found["X0"][0] == ["TOP", "BOT", "VSS"]
-    assert found["X0"][2]["l"] == pytest.approx(40.0)
-    assert "X1" not in found and "X2" not in found
-    # n1 lies a quarter of the way from TOP, n2 three quarters
+    assert [found[name][2]["l"] for name in ("X0", "X1", "X2")] == pytest.approx([10.0, 20.0, 10.0])
+    assert found["X1"][0] == ["n2", "n1", "VSS"]
     assert capacitors(output) == pytest.approx({
-        ("TOP", "VSS"): 7e-15, ("BOT", "VSS"): 7e-15, ("TOP", "VDD"): 0.75e-15, ("BOT", "VDD"): 0.25e-15,
-        ("BOT", "TOP"): 0.625e-15, ("VSS", "n3"): 3e-15})
-
-
-def test_chain_stops_at_another_model_or_a_device_terminal(tmp_path):
-    _, output = run("lean_chain.spice", tmp_path)
-    found = devices(output)
-    assert found["X3"][2]["l"] == pytest.approx(5.0) and found["X4"][2]["l"] == pytest.approx(5.0)
-    assert found["X5"][2]["l"] == pytest.approx(5.0) and found["X6"][2]["l"] == pytest.approx(5.0)
+        ("VSS", "n1"): 4e-15, ("VSS", "n2"): 8e-15, ("VDD", "n1"): 1e-15, ("TOP", "VSS"): 2e-15,
+        ("n1", "n2"): 1e-15, ("VSS", "n3"): 3e-15})
 
 
 def test_garbled_line_fails(tmp_path, capsys):
