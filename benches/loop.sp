@@ -1,4 +1,4 @@
-loop bench: A1 loop gain at VGK with its real load, Middlebrook double injection
+loop bench: A1 loop gain at VGK with its real load (Middlebrook double injection), and A1 headroom
 .include ../analog/runsrc.spice
 .include ../analog/chgsrc.spice
 .include ../analog/steer.spice
@@ -47,6 +47,9 @@ let j = 0
 let npts = 0
 let frac = 0
 let vddv = 0
+let margin = 0
+let headroom_case = 10
+let worst_headroom = 10
 op
 let vddv = v(vdda)
 setplot const
@@ -60,6 +63,27 @@ while k < 3
   alter vchg dc = chg_levels[k] * vddv
   op
   let vgk_case = v(vgka)
+
+  * A1 devices that must stay saturated: |VDS| - |Vdsat| at this operating point
+  let headroom_case = 10
+  foreach dev xma1 xma2 xmat xma7 xma8 xmna1 xmna2
+    let margin = abs(@m.xchgsrc.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchgsrc.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin < headroom_case
+      let headroom_case = margin
+      set case_device = $dev
+    end
+  end
+  foreach dev xma3 xma4 xma5 xma6 xma10 xma11
+    let margin = abs(@m.xchgsrc.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchgsrc.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin < headroom_case
+      let headroom_case = margin
+      set case_device = $dev
+    end
+  end
+  if headroom_case < worst_headroom
+    let worst_headroom = headroom_case
+    set worst_device = $case_device
+  end
 
   alter vinj acmag = 1
   alter iinj acmag = 0
@@ -107,7 +131,10 @@ end
 let phase_margin_deg = worst_pm
 let unity_gain_mhz = worst_ugf / 1e6
 let vgk_v = lowest_vgk
+let a1_headroom_v = worst_headroom
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "vgk_v = $&vgk_v"
+echo "a1_headroom_v = $&a1_headroom_v"
+echo "A1 headroom is least at $worst_device"
 .endc

@@ -73,13 +73,13 @@ def rows():
 
     # pMOS odds and ends; lvt devices kept apart at the right
     misc_p = tk.Row([
-        mos("MA3", PFET, "FL", "VBPA", "VDDA", w=6, l=2, nf=2),
-        mos("MA4", PFET, "FR", "VBPA", "VDDA", w=6, l=2, nf=2),
-        mos("MA5", PFET, "ML", "VBPC", "FL", w=4, l=0.5),
-        mos("MA6", PFET, "VGK", "VBPC", "FR", w=4, l=0.5),
-        mos("MA10", PFET, "VBPA", "VBPA", "VDDA", w=4, l=2),
-        mos("MA12", PFET, "ZP", "VBPC", "VDDA", w=1, l=1),
-        mos("MA11", PFET, "VBPC", "VBPC", "ZP", w=2.7, l=0.5),
+        mos("MA3", PFET, "FL", "VBPA", "VDDA", w=12, l=2, nf=2),
+        mos("MA4", PFET, "FR", "VBPA", "VDDA", w=12, l=2, nf=2),
+        mos("MA5", PFET, "ML", "VBPC", "FL", w=8, l=0.5),
+        mos("MA6", PFET, "VGK", "VBPC", "FR", w=8, l=0.5),
+        mos("MA10", PFET, "VBPA", "VBPA", "VDDA", w=8, l=2),
+        mos("MA12", PFET, "ZP", "VBPC", "VDDA", w=1, l=2),
+        mos("MA11", PFET, "VBPC", "VBPC", "ZP", w=5.4, l=0.5),
         mos("MPB", PFET, "PB", "PB", "VDDA", w=4, l=2),
         mos("MPB2", PFET, "VBNC", "PB", "VDDA", w=2, l=2),
         2.0,
