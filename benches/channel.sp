@@ -2,24 +2,19 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* Tolerances for a whole-channel run. This deck at tt on 2026-12-20, reltol 1e-3 and KLU,
-* with three charge tolerances (CPU time; calibrated error; worst move of a rundown
-* against 1e-14):
-*   chgtol 1e-13: 17.7 min; 1.1 LSB; 2.8 ns, the 4.2 and 4.5 ns rundowns long and the
-*                 5.1 ns one short, which read as the gate's phase in earlier runs
-*   chgtol 3e-14: 24.5 min; 0.625 LSB; 0.85 ns, nearly an offset
-*   chgtol 1e-14: 37.5 min; 0.5 LSB
-* Points forced every 10 ps through each charge window left the 1e-13 figures as they
-* were, so the error is in the rundowns and trips. 3e-14 is the loosest that keeps the
-* calibrated error to the circuit.
-.option chgtol=3e-14 reltol=1e-3 klu
+* Tolerances for a whole-channel run, chosen on the one-conversion decks against a
+* reltol 1e-4 reference (doc/simulation_accuracy.md): a loose charge tolerance for the
+* quiet rundown, and forced time points through the gate's switching at every photon
+* and stopping edge, where a loose tolerance alone moved the charge window.
+.option chgtol=3e-13 reltol=1e-3 klu
 
-* Conversion slots from 40 ns on, each a whole number of clock periods long and
-* sized for 1.1 times the nominal rundown plus 70 ns. In slot j the stopping
+* Conversion slots from 72 ns on (RST_N rises at 20 ns and is followed by the long
+* RESET), each a whole number of clock periods long and sized for 1.1 times the
+* nominal rundown plus 70 ns. In slot j the stopping
 * clock edge is at the slot start plus 13.025 ns (where the clock source crosses
 * half supply), and the photon crosses half supply T before it.
 .param edge=13.025n rise=50p width=1n lsb8=15.625p
-.param s0=40n s1={s0+228n} s2={s1+228n} s3={s2+228n} s4={s3+228n}
+.param s0=72n s1={s0+228n} s2={s1+228n} s3={s2+228n} s4={s3+228n}
 .param s5={s4+336n} s6={s5+336n} s7={s6+336n} s8={s7+336n}
 .param s9={s8+220n} s10={s9+252n} s11={s10+284n} s12={s11+316n}
 .param s13={s12+348n} s14={s13+284n} s15={s14+284n}
@@ -71,10 +66,45 @@ Vphoton photon_source 0 pwl(0 0
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
+* forced time points at each photon and each stopping clock edge
+.include time_points.inc
+Xpoints_p0 time_points at={p0}
+Xpoints_p1 time_points at={p1}
+Xpoints_p2 time_points at={p2}
+Xpoints_p3 time_points at={p3}
+Xpoints_p4 time_points at={p4}
+Xpoints_p5 time_points at={p5}
+Xpoints_p6 time_points at={p6}
+Xpoints_p7 time_points at={p7}
+Xpoints_p8 time_points at={p8}
+Xpoints_p9 time_points at={p9}
+Xpoints_p10 time_points at={p10}
+Xpoints_p11 time_points at={p11}
+Xpoints_p12 time_points at={p12}
+Xpoints_p13 time_points at={p13}
+Xpoints_p13b time_points at={p13b}
+Xpoints_p14 time_points at={p14}
+Xpoints_p14b time_points at={p14b}
+Xpoints_edge0 time_points at={s0+edge}
+Xpoints_edge1 time_points at={s1+edge}
+Xpoints_edge2 time_points at={s2+edge}
+Xpoints_edge3 time_points at={s3+edge}
+Xpoints_edge4 time_points at={s4+edge}
+Xpoints_edge5 time_points at={s5+edge}
+Xpoints_edge6 time_points at={s6+edge}
+Xpoints_edge7 time_points at={s7+edge}
+Xpoints_edge8 time_points at={s8+edge}
+Xpoints_edge9 time_points at={s9+edge}
+Xpoints_edge10 time_points at={s10+edge}
+Xpoints_edge11 time_points at={s11+edge}
+Xpoints_edge12 time_points at={s12+edge}
+Xpoints_edge13 time_points at={s13+edge}
+Xpoints_edge14 time_points at={s14+edge}
+
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.run) v(xdut.cmp) v(vdda) v(slot_marker)
-tran 10p 4.29u 0 250p
+tran 10p 4.322u 0 250p
 
 meas tran supply find v(vdda) at=30n
 let half = supply/2

@@ -2,11 +2,9 @@ Power: 2 us of photons at 1 MS/s
 .include ../analog/onarampstretch.spice
 .include stimulus.inc
 
-* Tolerances for a whole-channel run: reltol 1e-3, KLU, and a charge tolerance of 0.1 pC
-* a step, which moves single rundowns by up to 2.8 ns against 1e-14 (the channel bench's
-* trials of 2026-12-20) but leaves this deck's figure tens of ns inside its limit. The
-* channel bench runs at 3e-14, where the codes are judged.
-.option chgtol=1e-13 reltol=1e-3 klu
+* The channel bench's tolerances without its forced time points: the power figure is an
+* average over 2 us, which a charge window a few hundred ps off does not move.
+.option chgtol=3e-13 reltol=1e-3 klu
 .include power_photons.inc
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4

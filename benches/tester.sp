@@ -1,9 +1,8 @@
 Tester: test mode on the whole channel, TSTART at known and pseudo-random delays, ATEST in the hold, TDO read back
 .include ../analog/onarampstretch.spice
 
-* A charge tolerance of 0.1 pC a step halves the run time. Against the default it
-* moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
-.option chgtol=1e-13
+* The channel bench's tolerances and forced time points (see its deck)
+.option chgtol=3e-13 reltol=1e-3 klu
 
 * supplies and reference
 Vvdda vdda 0 {vdd}
@@ -42,7 +41,7 @@ Xtie 0 0 vddd vddd test_high photon_low sky130_fd_sc_hd__conb_1
 * still moved 1 to 2 mV over the last 40 ns before it was read at tt.
 .param width={batch < 2 ? 110n : 16n}
 .param slot_length={batch == 0 ? 356n : batch == 1 ? 460n : 380n}
-.param s0=40n s1={s0+slot_length} s2={s1+slot_length} s3={s2+slot_length}
+.param s0=72n s1={s0+slot_length} s2={s1+slot_length} s3={s2+slot_length}
 .param p0={s0+edge-t0} p1={s1+edge-t1} p2={s2+edge-t2} p3={s3+edge-t3}
 .csparam batch_number={batch}
 .csparam conversion_count={conversions}
@@ -58,6 +57,17 @@ Vtstart tstart_source 0 pwl(0 0
 + {p3-rise/2} 0 {p3+rise/2} {vdd} {p3+width} {vdd} {p3+width+rise} 0)
 Rtstart tstart_source tstart_drive 50
 Xtstart_buffer tstart_drive 0 0 vddd vddd tstart sky130_fd_sc_hd__clkbuf_4
+
+* forced time points at each TSTART edge and each stopping clock edge
+.include time_points.inc
+Xpoints_p0 time_points at={p0}
+Xpoints_p1 time_points at={p1}
+Xpoints_p2 time_points at={p2}
+Xpoints_p3 time_points at={p3}
+Xpoints_edge0 time_points at={s0+edge}
+Xpoints_edge1 time_points at={s1+edge}
+Xpoints_edge2 time_points at={s2+edge}
+Xpoints_edge3 time_points at={s3+edge}
 
 * device under test
 Xdut vdda vddd 0 iref vref clk photon_low rst_n test_high tstart
