@@ -110,6 +110,10 @@ def row(name, setting, reference):
             f"| {difference:+.3f} ({difference_at or '-'}) | {'yes' if within else 'no'} |")
 
 
+def failed_row(name, error):
+    return f"| {name} | - | - | - | failed: {error} | - | no |"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("reference", help="signoff out folder of the reference setting")
@@ -117,9 +121,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         reference = read_setting(arguments.reference)
-        lines = [row(pathlib.Path(folder).name, read_setting(folder), reference) for folder in arguments.settings]
     except AccuracyError as error:
-        sys.exit(f"accuracy: {error}")
+        sys.exit(f"accuracy: the reference: {error}")
+    lines = []
+    for folder in arguments.settings:
+        name = pathlib.Path(folder).name
+        try:
+            lines.append(row(name, read_setting(folder), reference))
+        except AccuracyError as error:
+            lines.append(failed_row(name, error))
     print("| Setting | Corners | CPU s a conversion | Points a ns | Worst rundown move (ns) "
           f"| Worst repeat difference move (ns) | Within {RUNDOWN_LIMIT_NS} and {DIFFERENCE_LIMIT_NS} ns |")
     print("|---|---|---|---|---|---|---|")

@@ -82,3 +82,14 @@ def test_row_says_whether_within(tmp_path):
     far = accuracy.read_setting(write_setting(tmp_path / "far", [value + 0.5 for value in REFERENCE]))
     assert accuracy.row("near", near, reference).endswith("| yes |")
     assert accuracy.row("far", far, reference).endswith("| no |")
+
+
+def test_a_failed_setting_is_a_row_and_a_failed_reference_stops(tmp_path, capsys):
+    reference = write_setting(tmp_path / "reference", REFERENCE)
+    broken = write_setting(tmp_path / "broken", REFERENCE)
+    (broken / "spec" / "conversion" / "tt_case_2.0" / "run.log").write_text("error: the conversion left no photon, RUN or trip\n")
+    accuracy.main([str(reference), str(broken)])
+    out = capsys.readouterr().out
+    assert "| broken | - | - | - | failed: " in out and out.rstrip().endswith("| no |")
+    with pytest.raises(SystemExit):
+        accuracy.main([str(broken), str(reference)])

@@ -55,11 +55,11 @@ let half = swing / 2
 let edge = 13.025n
 let rise = 50p
 
-* One charge run every 125 ps from 4.2 to 7.95 ns. The start path through the drawn gate
-* is slower or faster by up to 0.3 LSB with the photon's phase against the clock, so a
-* coarser grid misses that part of Q(T).
-let count = 31
-let intervals = 4.2n + 0.125n * vector(count)
+* One charge run every 250 ps from 4.2 to 7.95 ns. On the 125 ps grid (model bench at tt,
+* 2026-12-20) the held levels stayed within 0.24 mV of a line, 0.03 LSB, and every other
+* point interpolated the rest within 0.14 mV, so the finer grid only doubled the time.
+let count = 16
+let intervals = 4.2n + 0.25n * vector(count)
 
 * charge runs, CAP held
 let k = 0
