@@ -6,11 +6,11 @@
 *   0  4.2 ns             1  6.0 ns            2  7.8 ns
 *   3  6.0 ns and a second photon 2 ns into CHARGE
 *   4  6.0 ns and a second photon 100 ns into RUNDOWN
-* The stopping clock edge crosses half supply at 85.025 ns, as in the channel
+* The stopping clock edge crosses half supply at 53.025 ns, as in the channel
 * bench's first slot, and the photon crosses half supply T before it.
 .param case=1
 .param interval={case == 0 ? 4.2n : case == 2 ? 7.8n : 6.0n}
-.param edge=85.025n rise=50p width=1n
+.param edge=53.025n rise=50p width=1n
 .param photon_at={edge-interval}
 .param second_at={case == 3 ? photon_at+2n : case == 4 ? edge+100n : edge+400n}
 .param stop_at={edge+34*interval+30n}

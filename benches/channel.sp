@@ -8,13 +8,13 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 * and stopping edge, where a loose tolerance alone moved the charge window.
 .option chgtol=3e-13 reltol=1e-3 klu
 
-* Conversion slots from 72 ns on (RST_N rises at 20 ns and is followed by the long
-* RESET), each a whole number of clock periods long and sized for 1.1 times the
-* nominal rundown plus 70 ns. In slot j the stopping
+* Conversion slots from 40 ns on, after the long RESET that follows RST_N, each a
+* whole number of clock periods long and sized for 1.1 times the nominal rundown
+* plus 70 ns. In slot j the stopping
 * clock edge is at the slot start plus 13.025 ns (where the clock source crosses
 * half supply), and the photon crosses half supply T before it.
 .param edge=13.025n rise=50p width=1n lsb8=15.625p
-.param s0=72n s1={s0+228n} s2={s1+228n} s3={s2+228n} s4={s3+228n}
+.param s0=40n s1={s0+228n} s2={s1+228n} s3={s2+228n} s4={s3+228n}
 .param s5={s4+336n} s6={s5+336n} s7={s6+336n} s8={s7+336n}
 .param s9={s8+220n} s10={s9+252n} s11={s10+284n} s12={s11+316n}
 .param s13={s12+348n} s14={s13+284n} s15={s14+284n}
@@ -104,7 +104,7 @@ Xpoints_edge14 time_points at={s14+edge}
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.run) v(xdut.cmp) v(vdda) v(slot_marker)
-tran 10p 4.322u 0 250p
+tran 10p 4.29u 0 250p
 
 meas tran supply find v(vdda) at=30n
 let half = supply/2

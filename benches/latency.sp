@@ -5,10 +5,10 @@ Latency: photon exactly on a clock edge, the longest interval
 * The channel bench's tolerances and forced time points (see its deck)
 .option chgtol=3e-13 reltol=1e-3 klu
 
-* The clock source crosses half supply at 77.025 ns, after the long RESET that follows
+* The clock source crosses half supply at 45.025 ns, after the long RESET that follows
 * RST_N. A photon on that edge is missed by it (capture offset above zero), so the
 * charge runs 8 ns plus s.
-.param photon_time=77.025n rise=50p
+.param photon_time=45.025n rise=50p
 Vphoton photon_source 0 pwl(0 0 {photon_time-rise/2} 0 {photon_time+rise/2} {vdd} {photon_time+1n} {vdd} {photon_time+1n+rise} 0)
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
@@ -20,7 +20,7 @@ Xpoints_edge time_points at={photon_time+8n}
 
 .control
 save v(photon) v(valid) v(ovf) v(vdda) v(clk) v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp)
-tran 10p 452n 0 250p
+tran 10p 420n 0 250p
 
 * waveform of the conversion for the datasheet
 wrdata conversion.txt v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp) v(clk)

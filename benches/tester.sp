@@ -41,7 +41,7 @@ Xtie 0 0 vddd vddd test_high photon_low sky130_fd_sc_hd__conb_1
 * still moved 1 to 2 mV over the last 40 ns before it was read at tt.
 .param width={batch < 2 ? 110n : 16n}
 .param slot_length={batch == 0 ? 356n : batch == 1 ? 460n : 380n}
-.param s0=72n s1={s0+slot_length} s2={s1+slot_length} s3={s2+slot_length}
+.param s0=40n s1={s0+slot_length} s2={s1+slot_length} s3={s2+slot_length}
 .param p0={s0+edge-t0} p1={s1+edge-t1} p2={s2+edge-t2} p3={s3+edge-t3}
 .csparam batch_number={batch}
 .csparam conversion_count={conversions}

@@ -6,11 +6,11 @@ Model deck, channel: the five intervals on transistors, back to back
 * keep reltol 1e-4 and the default charge tolerance.
 .option chgtol=3e-13 reltol=1e-3 klu
 
-* Slots from 72 ns on, after the long RESET that follows RST_N, sized as the channel bench's interval slots. In slot j the
+* Slots from 40 ns on, after the long RESET that follows RST_N, sized as the channel bench's interval slots. In slot j the
 * stopping clock edge is at the slot start plus 13.025 ns (where the clock source
 * crosses half supply), and the photon crosses half supply T before it.
 .param edge=13.025n rise=50p width=1n
-.param s0=72n s1={s0+220n} s2={s1+252n} s3={s2+284n} s4={s3+316n} s5={s4+348n}
+.param s0=40n s1={s0+220n} s2={s1+252n} s3={s2+284n} s4={s3+316n} s5={s4+348n}
 .param p0={s0+edge-4.2n}
 .param p1={s1+edge-5.1n}
 .param p2={s2+edge-6.0n}
@@ -48,7 +48,7 @@ Xpoints_edge4 time_points at={s4+edge}
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.run) v(xdut.cmp) v(vdda) v(slot_marker)
-tran 10p 1.498u 0 250p
+tran 10p 1.466u 0 250p
 
 meas tran supply find v(vdda) at=30n
 let half = supply/2
