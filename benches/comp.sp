@@ -13,9 +13,8 @@ XMND2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 XMND3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMND4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VREF through its source impedance
-Vref vref_src 0 0.5
-Rref vref_src inn 1k
+* VREF
+.include vref.inc
 
 * CAP stand-in: 1.5 pF driven by a current, so kickback lands as it would on CAP.
 * Falls at the rundown slope 2.08 mV/ns through the falling trip, then crawls up
@@ -25,17 +24,17 @@ Iramp inp 0 pwl(0 0 20n 0 20.1n 3.125u 82.4n 3.125u 82.5n 0 100n 0 100.1n -1.5u 
 + 120.1n -75n 720n -75n 720.1n 1.5u 730n 1.5u 730.1n 75n 1330n 75n 1330.1n 0)
 .ic v(inp)=0.6
 
-XDUT vcmp 0 inp inn vbn cmp comp
+XDUT vcmp 0 inp vref vbn cmp comp
 
 * load: the synchroniser's first flip-flop and the route to it
 XFF 0 cmp 0 0 vddd vddd q sky130_fd_sc_hd__dfxtp_1
 Cwire cmp 0 15f
 
-.save v(inp) v(inn) v(cmp) v(vcmp) i(vcmp)
+.save v(inp) v(vref) v(cmp) v(vcmp) i(vcmp)
 
 .control
 tran 0.1n 1340n
-let dv = v(inp) - v(inn)
+let dv = v(inp) - v(vref)
 let half = 0.5 * mean(v(vcmp))
 
 meas tran t_cross when dv=0 fall=1 from=20n

@@ -7,10 +7,8 @@ noise bench: comparator, charge and rundown source noise on CAP, for the timing 
 Vdda vdda 0 {vdd}
 Iref vdda iref 12.5u
 
-* VREF as in the channel bench; bench resistors are noiseless
-Vref vref_src 0 0.5
-Rref vref_src vref 200 noisy=0
-Cref vref 0 20p
+* VREF, and bench resistors that are noiseless
+.include vref.inc
 
 * static logic levels, set from the control block
 Vchg chg_src 0 0

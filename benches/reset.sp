@@ -13,10 +13,7 @@ XMND2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 XMND3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMND4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VREF source: 200 ohm and the pad
-Vref vref_src 0 0.5
-Rref vref_src vref 200
-Cref vref 0 2p
+.include vref.inc
 
 * logic levels through kit buffers, 100 ps edges at their inputs
 Vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -26,11 +23,18 @@ Xlow_buffer low_src 0 0 vddd vddd low sky130_fd_sc_hd__buf_2
 Vhigh high_src 0 {vdd}
 Xhigh_buffer high_src 0 0 vddd vddd high sky130_fd_sc_hd__buf_2
 
-* settling: CAP on the MIM capacitor from 1.13 V, comparator input attached
+* Settling, comparator input attached. The first run starts CAP where a normal rundown
+* leaves it as RST rises. CAP falls at 2.08 mV/ns through the comparator's falling trip
+* and delay (8.66 ns from VREF, the worst corner of the comp bench, ss_hot), then for up to
+* three clock cycles in the two synchroniser stages and the latch cycle (12 ns), and about
+* 1 ns more from the latching edge through ARM and the gate to RST: 21.7 ns, 45 mV below
+* VREF. We start it 55 mV below, which leaves a fifth for the MIM's spread of the slope.
+* The second run starts at the top of the swing, where an overflow or RST_N can leave CAP.
 XCAP cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XRESET vdda 0 cap vref rst low vbn atest_reset rstmux
 XCOMP vdda 0 cap vref vbn cmp comp
-.ic v(cap)=1.13
+.param cap_start=0.445
+.ic v(cap)={cap_start}
 
 * follower: CAP held by a source, TEST high, ATEST into 2 pF and 1 Mohm
 Vhold cap_hold 0 0.75
@@ -72,7 +76,21 @@ let settle_ns = (t_settle - t_rst) * 1e9
 if (t_rst > 0) & (t_settle > t_rst) & (error[length(error)-1] < 1e-4)
   echo "settle_ns = $&settle_ns"
 else
-  echo "reset bench: CAP did not settle"
+  echo "reset bench: CAP did not settle from a normal rundown"
+end
+
+alterparam cap_start=1.13
+reset
+tran 10p 60n
+let half = 0.5 * mean(v(vdda))
+let error = abs(v(cap) - 0.5)
+meas tran t_rst_full when v(rst)=half rise=1
+meas tran t_settle_full when error=1e-4 fall=last
+let settle_full_ns = (t_settle_full - t_rst_full) * 1e9
+if (t_rst_full > 0) & (t_settle_full > t_rst_full) & (error[length(error)-1] < 1e-4) & (v(cap)[0] > 1.12)
+  echo "settle_full_ns = $&settle_full_ns"
+else
+  echo "reset bench: CAP did not settle from the top of the swing"
 end
 .endc
 .end

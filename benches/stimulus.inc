@@ -1,12 +1,10 @@
 * Bench supplies, reference and logic drivers shared by the channel, latency and power benches
 
-* supplies and reference
+* supplies, reference current and VREF
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vdd}
 Iiref vdda iref 12.5u
-Vvref vref_source 0 0.5
-Rvref vref_source vref 200
-Cvref vref 0 20p
+.include vref.inc
 
 * clock, 250 MHz, through a kit clock buffer
 Vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
@@ -14,7 +12,9 @@ Rclock clock_source clock_drive 50
 Xclock_buffer clock_drive 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
 * reset and test mode inputs
-Vreset reset_source 0 pwl(0 0 20n 0 20.05n {vdd})
+* RST_N rises 1 ns ahead of the second clock edge, and the long RESET after it re-arms
+* the gate about 41 ns into the run, ahead of the first start edge.
+Vreset reset_source 0 pwl(0 0 4n 0 4.05n {vdd})
 Xreset_buffer reset_source 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 Xtest_tie 0 0 vddd vddd tie_high test_low sky130_fd_sc_hd__conb_1
 Xtstart_tie 0 0 vddd vddd tstart_high tstart_low sky130_fd_sc_hd__conb_1

@@ -5,13 +5,11 @@ Tester: test mode on the whole channel, TSTART at known and pseudo-random delays
 * moved the rundown of an 8 ns interval by 0.16 ns, which is 0.04 LSB.
 .option chgtol=1e-13
 
-* supplies and reference
+* supplies, reference current and VREF
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vdd}
 Iiref vdda iref 12.5u
-Vvref vref_source 0 0.5
-Rvref vref_source vref 200
-Cvref vref 0 20p
+.include vref.inc
 
 * clock, 250 MHz, through a kit clock buffer
 Vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
@@ -19,7 +17,9 @@ Rclock clock_source clock_drive 50
 Xclock_buffer clock_drive 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
 * reset, then TEST high and PHOTON low throughout
-Vreset reset_source 0 pwl(0 0 20n 0 20.05n {vdd})
+* RST_N rises 1 ns ahead of the second clock edge, and the long RESET after it re-arms
+* the gate about 41 ns into the run, ahead of the first start edge.
+Vreset reset_source 0 pwl(0 0 4n 0 4.05n {vdd})
 Xreset_buffer reset_source 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 Xtie 0 0 vddd vddd test_high photon_low sky130_fd_sc_hd__conb_1
 

@@ -2,9 +2,10 @@
 // Conversion controller of the interval gate and rundown counter. It arms the gate,
 // counts clock cycles of the rundown from the first cycle that sees STOP, latches the
 // count when the synchronised comparator falls after having risen, and then drops ARM
-// for four cycles, which clears the gate and resets CAP. In test mode the start edge is
-// TSTART, CAP is held at its peak for ATEST until TSTART falls, and the count is shifted
-// out on TDO, MSB first.
+// for four cycles, which clears the gate and resets CAP. After an overflow or RST_N, which
+// can leave CAP anywhere up to the top of its swing, ARM stays low for ten cycles. In test
+// mode the start edge is TSTART, CAP is held at its peak for ATEST until TSTART falls, and
+// the count is shifted out on TDO, MSB first.
 
 module ctrl (
     input  logic       clk,
@@ -33,12 +34,17 @@ module ctrl (
   } state_t;
 
   localparam logic [6:0] COUNT_LIMIT = 7'd127;
-  localparam logic [1:0] RESET_CYCLES = 2'd3;
+
+  // RESET cycles after the first. A trip leaves CAP about 45 mV below VREF. From 1.13 V,
+  // CAP takes up to 28.2 ns to come within 0.1 mV of VREF through its 200 ohm and 20 pF
+  // (reset bench, ff_hot), so the long RESET gives it 40 ns.
+  localparam logic [3:0] SHORT_RESET = 4'd3;
+  localparam logic [3:0] LONG_RESET = 4'd9;
 
   state_t     state;
   logic [6:0] count;
   logic [6:0] serial;
-  logic [1:0] reset_count;
+  logic [3:0] reset_left;
   logic       cmp_meta, cmp_sync, cmp_seen;
   logic       start_meta, start_sync;
   logic       test_meta, test_sync;
@@ -79,7 +85,7 @@ module ctrl (
     if (!rst_n) begin
       state       <= RESET;
       count       <= '0;
-      reset_count <= '0;
+      reset_left  <= LONG_RESET;
       cmp_seen    <= 1'b0;
       code        <= '0;
       valid       <= 1'b0;
@@ -103,7 +109,7 @@ module ctrl (
             // a mode change while idle re-arms the gate in the new mode
             arm         <= 1'b0;
             hold        <= 1'b0;
-            reset_count <= '0;
+            reset_left  <= SHORT_RESET;
             state       <= RESET;
           end
         end
@@ -124,21 +130,21 @@ module ctrl (
             code        <= count;
             ovf         <= 1'b0;
             valid       <= 1'b1;
-            reset_count <= '0;
+            reset_left  <= SHORT_RESET;
             arm         <= 1'b0;
             state       <= RESET;
           end else if (timeout) begin
             code        <= COUNT_LIMIT;
             ovf         <= 1'b1;
             valid       <= 1'b1;
-            reset_count <= '0;
+            reset_left  <= LONG_RESET;
             arm         <= 1'b0;
             state       <= RESET;
           end
         end
         RESET: begin
-          reset_count <= reset_count + 2'd1;
-          if (reset_count == RESET_CYCLES) begin
+          reset_left <= reset_left - 4'd1;
+          if (reset_left == '0) begin
             arm   <= 1'b1;
             hold  <= tmode;
             state <= IDLE;
@@ -149,7 +155,7 @@ module ctrl (
         default: begin
           arm         <= 1'b0;
           hold        <= 1'b0;
-          reset_count <= '0;
+          reset_left  <= LONG_RESET;
           state       <= RESET;
         end
       endcase

@@ -4,9 +4,7 @@ Model deck, comp: comparator trip points, and its delay at the rundown slope
 * comparator on its own source, fed as in the channel
 Vvdda vdda 0 {vdd}
 Vcmp vcmp 0 {vdd}
-Vvref vref_source 0 0.5
-Rvref vref_source vref 200
-Cvref vref 0 20p
+.include ../vref.inc
 
 * bench copy of runsrc's VBN diode, four units fed 12.5 uA
 Iref 0 vbn 12.5u

@@ -8,9 +8,7 @@ Model deck, core: CAP against the interval through the gate, held at its peak, t
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vdd}
 Iiref vdda iref 12.5u
-Vvref vref_source 0 0.5
-Rvref vref_source vref 200
-Cvref vref 0 20p
+.include ../vref.inc
 
 * CLK and PHOTON through the channel's pin drivers. The clock source's fourth edge
 * crosses half supply at 13.025 ns and stops the charge, and one more edge follows.

@@ -8,6 +8,8 @@ module ctrl_tb;
   localparam int TEST_CONVERSIONS = 100;
   localparam int TOGGLE_CONVERSIONS = 150;
   localparam int RESET_CONVERSIONS = 40;
+  localparam int SHORT_RESET = 4;
+  localparam int LONG_RESET = 10;
   localparam int RANDOM_SEED = 20261219;
   localparam int NONE = -1;
 
@@ -121,15 +123,27 @@ module ctrl_tb;
 
   always @(posedge stop) if (watching && tmode === 1'b1 && hold !== 1'b1) fail("STOP rose in test mode with HOLD low");
 
+  // Falling clock edges from now until ARM is high, at most 20
+  task automatic count_arm_low(output int cycles);
+    cycles = 0;
+    while (arm !== 1'b1 && cycles < 20) begin
+      @(negedge clk);
+      cycles++;
+    end
+  endtask
+
   // Reset test
   initial begin
+    int arm_low;
     repeat (3) @(negedge clk);
     if (unknown_count() != 0) begin
       unknown_outputs += unknown_count();
       $display("FAIL: %0d unknown outputs during reset", unknown_count());
     end
     rst_n = 1'b1;
-    repeat (8) @(negedge clk);
+    count_arm_low(arm_low);
+    if (arm_low != LONG_RESET) fail($sformatf("ARM low for %0d cycles after the first reset", arm_low));
+    repeat (2) @(negedge clk);
     if (unknown_count() != 0) begin
       unknown_outputs += unknown_count();
       $display("FAIL: %0d unknown outputs after reset", unknown_count());
@@ -158,7 +172,7 @@ module ctrl_tb;
                          input int toggle_at, input int reset_at, input int toggle_after_valid,
                          input bit late_edge);
     bit mode, cmp_risen, seen_valid, was_reset;
-    int cycles, run_cycles, arm_low, expected;
+    int cycles, run_cycles, arm_low, expected, reset_cycles;
     logic [6:0] serial;
 
     settle();
@@ -206,12 +220,8 @@ module ctrl_tb;
         cmp = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        arm_low = 0;
-        while (!arm && arm_low < 10) begin
-          @(negedge clk);
-          arm_low++;
-        end
-        if (arm_low != 4) fail($sformatf("ARM low for %0d cycles after a reset", arm_low));
+        count_arm_low(arm_low);
+        if (arm_low != LONG_RESET) fail($sformatf("ARM low for %0d cycles after a reset", arm_low));
         was_reset = 1'b1;
       end
 
@@ -226,9 +236,11 @@ module ctrl_tb;
     if (!seen_valid && !was_reset) fail($sformatf("no VALID, TMODE %b", mode));
     if (was_reset) return;
 
-    // Count read out on TDO, ARM low for exactly four cycles, start edges while ARM is low
+    // Count read out on TDO, ARM low for the short RESET after a trip and the long one after
+    // an overflow, start edges while ARM is low
+    reset_cycles = rundown == 0 ? LONG_RESET : SHORT_RESET;
     arm_low = 0;
-    for (int bit_index = 6; bit_index >= -3; bit_index--) begin
+    for (int bit_index = 6; bit_index >= 1 - reset_cycles; bit_index--) begin
       if (bit_index < 6) begin
         @(posedge clk);
         #100;
@@ -247,9 +259,10 @@ module ctrl_tb;
       end
       if (bit_index >= 0) serial[bit_index] = tdo;
       if (!arm && arm_low == 6 - bit_index) arm_low++;
-      if (bit_index == 2 && busy) fail("BUSY after the conversion");
+      if (6 - bit_index == reset_cycles && busy) fail("BUSY after the conversion");
     end
-    if (arm_low != 4) fail($sformatf("ARM low for %0d cycles", arm_low));
+    if (arm_low != reset_cycles && rundown == 0) fail($sformatf("ARM low for %0d cycles after an overflow", arm_low));
+    if (arm_low != reset_cycles && rundown > 0) fail($sformatf("ARM low for %0d cycles after a trip", arm_low));
     if (mode && serial !== code) fail($sformatf("TDO gave %0d for code %0d", serial, code));
   endtask
 
@@ -262,12 +275,25 @@ module ctrl_tb;
       @(negedge clk);
       cycles++;
     end
-    while (!arm && arm_low < 10) begin
-      @(negedge clk);
-      arm_low++;
-    end
-    if (arm_low != 4) fail($sformatf("ARM low for %0d cycles on a mode change", arm_low));
+    count_arm_low(arm_low);
+    if (arm_low != SHORT_RESET) fail($sformatf("ARM low for %0d cycles on a mode change", arm_low));
     if (tmode !== test) fail("mode not taken from TEST on re-arming");
+  endtask
+
+  // RST_N pulsed while armed and idle: the long RESET follows
+  task automatic reset_while_idle();
+    int arm_low;
+    settle();
+    @(posedge clk);
+    #100;
+    rst_n = 1'b0;
+    #1;
+    if (unknown_count() != 0 || arm || hold || tmode || valid || ovf || tdo || code != 0)
+      fail("outputs not cleared by a reset while idle");
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    count_arm_low(arm_low);
+    if (arm_low != LONG_RESET) fail($sformatf("ARM low for %0d cycles after a reset while idle", arm_low));
   endtask
 
   function automatic int rundown_cycles();
@@ -335,6 +361,20 @@ module ctrl_tb;
       rundown = rundown_cycles();
       if (n % 2 == 0) toggle_while_idle();
       convert(rundown, phase(), 1 + $urandom(seed) % 30, NONE, NONE, 1 + $urandom(seed) % (rundown + 30), NONE, 1'b0);
+    end
+
+    // RESET length in either mode: short after a trip, long after an overflow (with start
+    // edges in it) and after RST_N in the rundown or while idle, and short again after a trip
+    for (int n = 0; n < 2; n++) begin
+      toggle_while_idle();
+      convert(rundown_cycles(), phase(), 5, NONE, NONE, NONE, NONE, 1'b0);
+      convert(0, phase(), 5, NONE, NONE, NONE, NONE, 1'b1);
+      convert(rundown_cycles(), phase(), 5, NONE, NONE, NONE, NONE, 1'b0);
+      rundown = rundown_cycles();
+      convert(rundown, phase(), 5, NONE, NONE, rundown / 2 + 3, NONE, 1'b0);
+      convert(rundown_cycles(), phase(), 5, NONE, NONE, NONE, NONE, 1'b0);
+      reset_while_idle();
+      convert(rundown_cycles(), phase(), 5, NONE, NONE, NONE, NONE, 1'b0);
     end
 
     // one more conversion in each mode after all that
