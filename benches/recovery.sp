@@ -15,23 +15,24 @@ Vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Rclock clock_source clock_drive 50
 Xclock_buffer clock_drive 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
-* RST_N rises 1 ns ahead of the second clock edge, then falls again about 50 ns into the
+* RST_N rises 1 ns ahead of the second clock edge, then falls again about 40 ns into the
 * rundown of the first conversion, where CAP is near 0.8 V, and rises 1 ns ahead of an edge.
-.param pulse_start=96n pulse_end=100n
+.param pulse_start=88n pulse_end=92n
 Vreset reset_source 0 pwl(0 0 4n 0 4.05n {vdd} {pulse_start} {vdd} {pulse_start+50p} 0
 + {pulse_end} 0 {pulse_end+50p} {vdd})
 Xreset_buffer reset_source 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 Xtest_tie 0 0 vddd vddd tie_high test_low sky130_fd_sc_hd__conb_1
 Xtstart_tie 0 0 vddd vddd tstart_high tstart_low sky130_fd_sc_hd__conb_1
 
-* A photon 1.5 ns after every fall of BUSY, which is where the controller re-arms the
-* gate. Each conversion then starts as early as it can, on the same clock phase, at every
-* corner: the first after the power-on RESET, the second after the RESET that follows the
-* RST_N pulse and the third after the second's normal rundown.
+* A photon after every fall of BUSY, where the controller re-arms the gate, so that each
+* conversion starts as soon as it can and on the same clock phase at every corner: the
+* first after the power-on RESET, the second after the RESET that follows the RST_N pulse
+* and the third after the second's normal rundown. With 0.5 ns in the inverter the photon
+* reaches its pin about 0.6 ns after ARM rises at ss_hot, and the interval is about 6 ns.
 abusy [busy] [busy_digital] busy_in
 .model busy_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aphoton busy_digital photon_digital photon_delay
-.model photon_delay d_inverter rise_delay=1.5n fall_delay=1.5n
+.model photon_delay d_inverter rise_delay=0.5n fall_delay=0.5n
 aphoton_out [photon_digital] [photon_source] photon_out
 .model photon_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 Rphoton photon_source photon_drive 50
@@ -59,8 +60,8 @@ Cload_vbnc vbnc 0 50f
 
 .control
 save v(clk) v(photon) v(rst_n) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(xdut.cap) v(xdut.run) v(xdut.rst) v(xdut.cmp) v(vdda)
-tran 10p 630n 0 250p
++ v(xdut.cap) v(xdut.run) v(xdut.rst) v(xdut.cmp) v(xdut.arm) v(vdda)
+tran 10p 650n 0 250p
 
 meas tran supply find v(vdda) at=30n
 let half = supply/2
@@ -102,10 +103,28 @@ let found = found & (valid_after_reset gt trip_after_reset) & (run_after_rundown
 let found = found & (trip_after_rundown gt run_after_rundown) & (open_after_rundown gt valid_after_reset)
 let found = found & (valid_after_rundown gt trip_after_rundown)
 
+* where each photon lands after ARM and ahead of its stopping edge, at the pins
+let arm_after_reset = -1
+let photon_after_reset = -1
+let stop_after_reset = -1
+let arm_after_rundown = -1
+let photon_after_rundown = -1
+let stop_after_rundown = -1
+meas tran arm_after_reset when v(xdut.arm)=$&half rise=1 from=$&reset_rise
+meas tran photon_after_reset when v(photon)=$&half rise=1 from=$&arm_after_reset
+meas tran stop_after_reset when v(clk)=$&half rise=2 from=$&photon_after_reset
+meas tran arm_after_rundown when v(xdut.arm)=$&half rise=1 from=$&valid_after_reset
+meas tran photon_after_rundown when v(photon)=$&half rise=1 from=$&arm_after_rundown
+meas tran stop_after_rundown when v(clk)=$&half rise=2 from=$&photon_after_rundown
+let found = found & (arm_after_reset gt reset_rise) & (photon_after_reset gt arm_after_reset)
+let found = found & (photon_after_reset lt open_after_reset) & (stop_after_reset lt run_after_reset)
+let found = found & (arm_after_rundown gt valid_after_reset) & (photon_after_rundown gt arm_after_rundown)
+let found = found & (photon_after_rundown lt open_after_rundown) & (stop_after_rundown lt run_after_rundown)
+
 if cut & found
-  * CAP against the 0.5 V source where RST lets go of it
-  meas tran cap_open_after_reset find v(xdut.cap) at=$&open_after_reset
-  meas tran cap_open_after_rundown find v(xdut.cap) at=$&open_after_rundown
+  * CAP against the 0.5 V source as the photon reaches its pin
+  meas tran cap_start_after_reset find v(xdut.cap) at=$&photon_after_reset
+  meas tran cap_start_after_rundown find v(xdut.cap) at=$&photon_after_rundown
 
   * codes, read 1 ns after VALID
   let read_after_reset = valid_after_reset + 1n
@@ -149,13 +168,25 @@ if cut & found
   let code_after_rundown = (rundown_bit0 gt half) + 2*(rundown_bit1 gt half) + 4*(rundown_bit2 gt half) + 8*(rundown_bit3 gt half) + 16*(rundown_bit4 gt half) + 32*(rundown_bit5 gt half) + 64*(rundown_bit6 gt half)
   let rundown_bad = (rundown_overflow gt half) + (rundown_unread gt 0)
 
+  * A conversion after a long rest runs down about 0.2 ns longer than one that follows
+  * another within 20 ns. Without the RST_N pulse, the first conversion after power-on did
+  * so against the next two, which agreed within 0.01 ns (ff_hot, 2026-12-20), so most of
+  * the move below is the channel's own history and not what the reset left on CAP.
   let rundown_after_reset_ns = (trip_after_reset - run_after_reset) * 1e9
   let rundown_after_rundown_ns = (trip_after_rundown - run_after_rundown) * 1e9
   let rundown_move_lsb = abs(rundown_after_reset_ns - rundown_after_rundown_ns) / lsb_ns
   let cap_at_reset_v = cap_at_reset
-  let start_after_reset_mv = (cap_open_after_reset - 0.5) * 1e3
-  let start_after_rundown_mv = (cap_open_after_rundown - 0.5) * 1e3
+  let start_after_reset_mv = (cap_start_after_reset - 0.5) * 1e3
+  let start_after_rundown_mv = (cap_start_after_rundown - 0.5) * 1e3
+  let photon_after_arm_ns = (photon_after_reset - arm_after_reset) * 1e9
+  let photon_after_arm_again_ns = (photon_after_rundown - arm_after_rundown) * 1e9
+  let interval_after_reset_ns = (stop_after_reset - photon_after_reset) * 1e9
+  let interval_after_rundown_ns = (stop_after_rundown - photon_after_rundown) * 1e9
   echo "cap_at_reset_v = $&cap_at_reset_v"
+  echo "photon_after_arm_ns = $&photon_after_arm_ns"
+  echo "photon_after_arm_ns = $&photon_after_arm_again_ns"
+  echo "interval_after_reset_ns = $&interval_after_reset_ns"
+  echo "interval_after_rundown_ns = $&interval_after_rundown_ns"
   echo "start_after_reset_mv = $&start_after_reset_mv"
   echo "start_after_rundown_mv = $&start_after_rundown_mv"
   echo "rundown_after_reset_ns = $&rundown_after_reset_ns"

@@ -27,9 +27,10 @@ Xhigh_buffer high_src 0 0 vddd vddd high sky130_fd_sc_hd__buf_2
 * leaves it as RST rises. CAP falls at 2.08 mV/ns through the comparator's falling trip
 * and delay (8.66 ns from VREF, the worst corner of the comp bench, ss_hot), then for up to
 * three clock cycles in the two synchroniser stages and the latch cycle (12 ns), and about
-* 1 ns more from the latching edge through ARM and the gate to RST: 21.7 ns, 45 mV below
-* VREF. We start it 55 mV below, which leaves a fifth for the MIM's spread of the slope.
-* The second run starts at the top of the swing, where an overflow or RST_N can leave CAP.
+* 2 ns more from the latching edge through the controller's output, ARM and the gate to
+* RST: 22.7 ns, 47 mV below VREF. We start it 55 mV below, which leaves a sixth for the
+* MIM's spread of the slope. The second run starts at the top of the swing, where an
+* overflow or RST_N can leave CAP.
 XCAP cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XRESET vdda 0 cap vref rst low vbn atest_reset rstmux
 XCOMP vdda 0 cap vref vbn cmp comp
