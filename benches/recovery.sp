@@ -1,8 +1,10 @@
 Recovery: a conversion right after RST_N in mid-rundown against one after a normal rundown
 .include ../analog/onarampstretch.spice
 
-* The channel bench's tolerances (see its deck for the trials of the charge tolerance)
-.option chgtol=3e-14 reltol=1e-3 klu
+* The channel bench's tolerances. Its forced time points need photons at known times,
+* and these follow BUSY, so the deck goes without them: both conversions start at the
+* same phase of the clock, and the figure is the difference of their rundowns.
+.option chgtol=3e-13 reltol=1e-3 klu
 
 * supplies, reference current and VREF
 Vvdda vdda 0 {vdd}
