@@ -1,7 +1,6 @@
 """Lean netlist of a drawn cell from Magic's flat extraction."""
 
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -17,9 +16,6 @@ AREA_KEYS = ("ad", "as", "pd", "ps")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
-
-# Magic and the kit's models give sizes in um under scale=1u; the bins are in metres
-SCALE = 1e-6
 
 
 class NetlistError(Exception):
@@ -151,7 +147,7 @@ class Netlist:
         return device
 
 
-# Model bins
+# Kit models
 
 def library_files(library, section):
     """Files that a .lib section loads, following .lib and .include."""
@@ -199,31 +195,15 @@ def spice_cards(text):
     return cards
 
 
-def model_bins(library, section):
-    """{subcircuit name: [(lmin, lmax, wmin, wmax)]} of the .model cards inside each subcircuit."""
-    bins, current = {}, None
+def multipliers(library, section):
+    """{subcircuit name: whether its .subckt line takes mult} of every subcircuit the kit loads."""
+    found = {}
     for path in library_files(library, section):
         for card in spice_cards(path.read_text(errors="replace")):
-            head = card.split()[0].lower()
-            if head == ".subckt":
-                current = card.split()[1].lower()
-            elif head == ".ends":
-                current = None
-            elif head == ".model" and current:
-                found = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([0-9.eE+-]+)", card, re.I))
-                bins.setdefault(current, []).append(tuple(
-                    float(found[key]) if key in found else default
-                    for key, default in (("lmin", 0.0), ("lmax", math.inf), ("wmin", 0.0), ("wmax", math.inf))))
-    return bins
-
-
-def has_bin(bins, model, length, width):
-    ranges = bins.get(model.lower())
-    if ranges is None:
-        raise NetlistError(f"the kit's models have no binned subcircuit {model}")
-    length, width = length * SCALE, width * SCALE
-    return any(lmin * (1 - 1e-9) <= length <= lmax * (1 + 1e-9) and wmin * (1 - 1e-9) <= width <= wmax * (1 + 1e-9)
-               for lmin, lmax, wmin, wmax in ranges)
+            words = card.split()
+            if words[0].lower() == ".subckt" and len(words) > 1:
+                found[words[1].lower()] = any(word.lower().startswith("mult=") for word in words[2:])
+    return found
 
 
 # Reduction
@@ -233,7 +213,7 @@ def shorted(device):
 
 
 def mergeable_mos(device):
-    return is_mos(device.model) and set(device.params) <= MOS_KEYS
+    return is_mos(device.model) and set(device.params) <= MOS_KEYS and fingers(device) == 1
 
 
 def fingers(device):
@@ -241,23 +221,23 @@ def fingers(device):
 
 
 def merge_mos(group):
-    """One device of the group's summed width, fingers and junctions, named and oriented as its first."""
+    """One instance of the group's finger, m and mult times, with the fingers' mean junctions,
+    named and oriented as its first."""
     first = group[0]
     drain, source = first.nodes[0], first.nodes[2]
-    totals = dict.fromkeys(("w", "nf", *AREA_KEYS), 0.0)
+    totals = dict.fromkeys(AREA_KEYS, 0.0)
     for device in group:
-        totals["w"] += device.value("w")
-        totals["nf"] += fingers(device)
         swapped = device.nodes[0] != drain
         for key in AREA_KEYS:
             taken = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
             totals[key] += device.value(taken) if taken in device.params else 0.0
-    params = {key: spice_number(totals[key]) if key in totals else value for key, value in first.params.items()}
-    params["nf"] = spice_number(totals["nf"])
+    count = len(group)
+    params = {key: spice_number(totals[key] / count) if key in totals else value for key, value in first.params.items()}
+    params["m"] = params["mult"] = str(count)
     return Device(first.name, [drain, first.nodes[1], source, first.nodes[3]], first.model, params, first.where)
 
 
-def lean(netlist, bins):
+def lean(netlist, multiplied):
     """(device lines, wire lines, capacitor lines, summary, notes) of the lean netlist."""
     kept = [device for device in netlist.devices if not (is_mos(device.model) and shorted(device))]
     dummies = len(netlist.devices) - len(kept)
@@ -265,26 +245,29 @@ def lean(netlist, bins):
     groups, order = defaultdict(list), []
     for device in kept:
         if mergeable_mos(device):
+            model = device.model.lower()
+            if model not in multiplied:
+                raise NetlistError(f"{device.where}: the kit's models have no subcircuit {device.model}")
             d, g, s, b = device.nodes
-            finger = device.value("w") / fingers(device)
-            key = (device.model.lower(), round(device.value("l"), 9), round(finger, 9), g, b, frozenset((d, s)))
+            key = (model, round(device.value("l"), 9), round(device.value("w"), 9), g, b, frozenset((d, s)))
         else:
             key = id(device)
         if key not in groups:
             order.append(key)
         groups[key].append(device)
-    merged = []
+
+    # Parallel fingers become one finger taken m times, with mult so that the kit draws its
+    # mismatch at 1/sqrt(m) of a finger's. A summed width (with or without nf) moved the
+    # mirror ratio by 0.65 % at ss_cold, because the kit's corner shift of the threshold
+    # depends on W; models whose subcircuit takes no mult keep their fingers.
+    merged, kept_apart = [], 0
     for key in order:
         group = groups[key]
-        if len(group) == 1:
-            merged.append(group[0])
-            continue
-        device = merge_mos(group)
-        # ngspice picks the bin from W/nf, so a merged device takes its fingers' bin
-        if not has_bin(bins, device.model, device.value("l"), device.value("w") / fingers(device)):
-            raise NetlistError(f"{device.where}: no bin of {device.model} takes the fingers of {device.name} "
-                               f"(W {device.params['w']}, nf {device.params['nf']}, L {device.params['l']})")
-        merged.append(device)
+        if len(group) > 1 and multiplied[key[0]]:
+            merged.append(merge_mos(group))
+        else:
+            merged.extend(group)
+            kept_apart += len(group) if len(group) > 1 else 0
 
     # Resistor segments stay as drawn: the kit's model gives each its own head resistance,
     # and one merged resistor read 9 % low (RREF 111.4 against 122.0 kOhm at tt).
@@ -304,13 +287,13 @@ def lean(netlist, bins):
                f"MOS {mos_in} to {mos_out}, resistors {resistors_in} to {resistors_out}; "
                f"capacitors {len(netlist.capacitors)} to {len(capacitors)}, "
                f"{total_in * 1e15:.4g} fF to {sum(farads.values()) * 1e15:.4g} fF")
-    notes = []
+    notes = [f"{kept_apart} parallel fingers kept apart: their models take no mult"] if kept_apart else []
     return [device.text() for device in devices], [" ".join(map(str, wire[:3])) + f" {wire[3]:.6g}" for wire in netlist.wires], \
         capacitors, summary, notes
 
 
-def write(netlist, output, bins):
-    devices, wires, capacitors, summary, notes = lean(netlist, bins)
+def write(netlist, output, multiplied):
+    devices, wires, capacitors, summary, notes = lean(netlist, multiplied)
     lines = [f"* Generated by {GENERATOR} from {netlist.path}; do not edit",
              f"* {summary}", *(f"* {note}" for note in notes), *netlist.cards, netlist.subckt,
              *devices, *wires, *capacitors, netlist.ends, ""]
@@ -325,17 +308,17 @@ def main(argv=None):
                                      description="Lean netlist of a drawn cell from Magic's flat extraction")
     parser.add_argument("input", help="Magic's flat extraction (signoff extract)")
     parser.add_argument("output", help="lean netlist to write")
-    parser.add_argument("--library", help=f"model library whose bins the merged widths must fit (default $PDK_ROOT/{KIT_LIBRARY})")
+    parser.add_argument("--library", help=f"model library that tells which MOS subcircuits take mult (default $PDK_ROOT/{KIT_LIBRARY})")
     parser.add_argument("--section", default=KIT_SECTION, help=f"section of the library (default {KIT_SECTION})")
     args = parser.parse_args(argv)
     try:
         library = args.library
         if library is None:
             if "PDK_ROOT" not in os.environ:
-                raise NetlistError("PDK_ROOT is not set, so the kit's model bins can't be read; give --library")
+                raise NetlistError("PDK_ROOT is not set, so the kit's models can't be read; give --library")
             library = pathlib.Path(os.environ["PDK_ROOT"], KIT_LIBRARY)
         netlist = Netlist(args.input)
-        summary, notes = write(netlist, args.output, model_bins(library, args.section))
+        summary, notes = write(netlist, args.output, multipliers(library, args.section))
     except NetlistError as error:
         print(f"lean_netlist: {error}", file=sys.stderr)
         return 1

@@ -35,21 +35,23 @@ def capacitors(path):
     return found
 
 
-def test_fingers_merge_with_summed_width_and_junctions(tmp_path):
+def test_fingers_merge_into_one_finger_taken_m_times(tmp_path):
     code, output = run("lean_fingers.spice", tmp_path)
     assert code == 0
     nodes, model, params = devices(output)["X0"]
     assert nodes == ["OUT", "IN", "TAIL", "VDD"] and model == "sky130_fd_pr__pfet_01v8"
-    assert params["w"] == pytest.approx(6.0) and params["nf"] == 3 and params["l"] == pytest.approx(0.5)
-    # X1 is drawn the other way round, so its source area lands on OUT
-    assert params["ad"] == pytest.approx(0.6) and params["as"] == pytest.approx(1.6)
-    assert params["pd"] == pytest.approx(4.8) and params["ps"] == pytest.approx(13.0)
+    assert params["w"] == pytest.approx(2.0) and params["l"] == pytest.approx(0.5)
+    assert params["m"] == 3 and params["mult"] == 3 and "nf" not in params
+    # X1 is drawn the other way round, so its source area lands on OUT; each is the mean of three
+    assert params["ad"] == pytest.approx(0.2) and params["as"] == pytest.approx(1.6 / 3)
+    assert params["pd"] == pytest.approx(1.6) and params["ps"] == pytest.approx(13.0 / 3)
     assert "X1" not in devices(output) and "X2" not in devices(output)
 
 
-def test_no_m_in_the_output(tmp_path):
+def test_single_devices_carry_no_multiplier(tmp_path):
     _, output = run("lean_fingers.spice", tmp_path)
-    assert not any(key in ("m", "mult") for *_, params in devices(output).values() for key in params)
+    for name in ("X5", "X6", "X7", "X8", "X9", "X13"):
+        assert not {"m", "mult"} & set(devices(output)[name][2]), name
 
 
 def test_shorted_dummies_dropped_and_half_tied_dummy_kept(tmp_path):
@@ -67,22 +69,31 @@ def test_other_length_gate_model_nets_or_finger_width_not_merged(tmp_path):
     assert found["X13"][2]["w"] == pytest.approx(1.0)
 
 
-def test_bins_are_taken_at_the_finger_width(tmp_path):
+def test_source_and_drain_either_way_round_merge(tmp_path):
     _, output = run("lean_fingers.spice", tmp_path)
-    # 6 um has no made-up nfet bin, but each 2 um finger has one
     nodes, _, params = devices(output)["X10"]
-    assert nodes == ["OUT", "VDD", "VSS", "VSS"]
-    assert params["w"] == pytest.approx(6.0) and params["nf"] == 3
+    assert nodes == ["OUT", "VDD", "VSS", "VSS"] and params["m"] == 3 and params["w"] == pytest.approx(2.0)
     assert "X11" not in devices(output) and "X12" not in devices(output)
 
 
-def test_fingers_with_no_bin_fail(tmp_path, capsys):
-    source = tmp_path / "narrow.spice"
-    source.write_text("* narrow, extracted by Magic\n.subckt narrow A B C\n"
-                      "X0 A B C C sky130_fd_pr__nfet_01v8 w=0.3 l=0.15\nX1 C B A C sky130_fd_pr__nfet_01v8 w=0.3 l=0.15\n"
-                      ".ends narrow\n")
+def test_model_without_mult_keeps_its_fingers(tmp_path, capsys):
+    source = tmp_path / "special.spice"
+    source.write_text("* special, extracted by Magic\n.subckt special A B C\n"
+                      "X0 A B C C sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n"
+                      "X1 C B A C sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends special\n")
+    assert lean_netlist.main([str(source), str(tmp_path / "out.spice"), "--library", str(LIBRARY)]) == 0
+    found = devices(tmp_path / "out.spice")
+    assert set(found) == {"X0", "X1"} and not {"m", "mult"} & set(found["X0"][2])
+    assert "2 parallel fingers kept apart" in (tmp_path / "out.spice").read_text()
+
+
+def test_model_the_kit_lacks_fails(tmp_path, capsys):
+    source = tmp_path / "unknown.spice"
+    source.write_text("* unknown, extracted by Magic\n.subckt unknown A B C\n"
+                      "X0 A B C C sky130_fd_pr__nfet_nokit w=1 l=0.15\nX1 C B A C sky130_fd_pr__nfet_nokit w=1 l=0.15\n"
+                      ".ends unknown\n")
     assert lean_netlist.main([str(source), str(tmp_path / "out.spice"), "--library", str(LIBRARY)]) == 1
-    assert "no bin of sky130_fd_pr__nfet_01v8 takes the fingers of X0" in capsys.readouterr().err
+    assert "no subcircuit sky130_fd_pr__nfet_nokit" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
 
 
@@ -140,10 +151,9 @@ def test_input_that_is_not_magics_fails(tmp_path, capsys):
     assert "not Magic's extraction" in capsys.readouterr().err
 
 
-def test_kit_bins():
-    assert "PDK_ROOT" in os.environ, "the kit's bins are read from $PDK_ROOT"
-    bins = lean_netlist.model_bins(pathlib.Path(os.environ["PDK_ROOT"], lean_netlist.KIT_LIBRARY), "tt")
-    assert lean_netlist.has_bin(bins, "sky130_fd_pr__pfet_01v8", 4, 480)
-    assert lean_netlist.has_bin(bins, "sky130_fd_pr__special_nfet_01v8", 0.15, 0.36)
-    assert not lean_netlist.has_bin(bins, "sky130_fd_pr__special_nfet_01v8", 0.15, 0.72)
-    assert not lean_netlist.has_bin(bins, "sky130_fd_pr__nfet_01v8_lvt", 0.15, 0.3)
+def test_kit_multipliers():
+    assert "PDK_ROOT" in os.environ, "the kit's models are read from $PDK_ROOT"
+    found = lean_netlist.multipliers(pathlib.Path(os.environ["PDK_ROOT"], lean_netlist.KIT_LIBRARY), "tt")
+    for model in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt", "nfet_01v8_lvt", "nfet_03v3_nvt"):
+        assert found[f"sky130_fd_pr__{model}"], model
+    assert found["sky130_fd_pr__special_nfet_01v8"] is False

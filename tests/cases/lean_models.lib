@@ -1,4 +1,4 @@
-* Made-up model bins for tests/test_lean_netlist.py
+* Made-up kit models for tests/test_lean_netlist.py
 
 .lib tt
 .include lean_bins.spice
