@@ -298,6 +298,10 @@ def run_benches(corners, out, jobs=1, agreement=False):
     not met (and the agreement row has no figure without the transistor intervals), so that
     alone only draws a warning once the parameters are there."""
     environment = {**os.environ, "MODEL_BENCH_BLOCKS_ONLY": "0" if agreement else "1"}
+    # the bench simulates the controller's image and the lean netlists of the drawn cells
+    built = subprocess.run(["make", "-s", "rtl", "lean"], cwd=ROOT, check=False)
+    if built.returncode != 0:
+        raise ModelError("make rtl lean failed, so the model bench has no controller or drawn cells to simulate")
     waiting, running, found = list(corners), [], {}
     while waiting or running:
         while waiting and len(running) < jobs:
