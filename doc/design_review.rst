@@ -172,3 +172,86 @@ run or test that covers it. Later cases found by reading the plan are added at t
        whose error is far inside their limits.
      - channel bench at tt with charge tolerances of 1e-13, 3e-14 and 1e-14
        (signoff sim runs of 2026-12-20); calibrated_error in CI
+   * - 17
+     - CI took 49.4 minutes of wall time and 245 CPU-minutes on a clean clone,
+       against an aim of 30 minutes, so a two-core machine would need about two
+       hours. A one-conversion deck took about 41 time points a clock period at
+       about 25 ms a point, and the extracted core held 229 devices against 112
+       in the schematic.
+     - high
+     - A clock source with no breakpoints, forced time points through the gate's
+       switching, lean netlists of the drawn cells, the controller's pin outputs
+       through their bridges alone, a model bench that runs one ngspice at a time
+       and takes its charge every 250 ps.
+     - doc/simulation_accuracy.md (levers on the one-conversion deck); README,
+       Run times (the clean-clone CI run)
+   * - 18
+     - On a fresh clone `make typ`, `make corners`, `make mc`, `make tester` and the
+       model command stopped on a missing layout of the core, because only
+       `make test` built the layouts.
+     - high
+     - Every target that simulates depends on `rtl` and `lean`, which build the
+       layouts, Magic's extraction and the lean netlists; the model command runs
+       `make rtl lean` first.
+     - `make -n typ` in a fresh clone, 2026-12-20 (README, Run times)
+   * - 19
+     - The model command reran the model bench with its five intervals on
+       transistors at both slow corners, although the code density needs only the
+       block parameters.
+     - medium
+     - The command runs the block decks alone unless `--agreement` is given, and
+       says which it ran.
+     - the model command on a fresh clone (README, Run times)
+   * - 20
+     - The reset row was measured with 2 pF behind VREF's 200 ohm while every other
+       deck had 20 pF. With 20 pF, CAP took 27 to 28 ns from 1.13 V, while RESET
+       lasted 16 ns, so a conversion after an overflow or RST_N could start off
+       VREF, and even from the end of a normal rundown CAP took 15.6 to 16.8 ns.
+     - medium
+     - One VREF network in every deck (benches/vref.inc), with the source at
+       100 ohm; ten RESET cycles after an overflow or RST_N; the reset row from
+       55 mV below VREF and an own row from 1.13 V; the VREF condition in the
+       datasheet.
+     - reset bench (reset_settling, reset_settling_long); logic bench, RESET
+       length after trips, overflows and RST_N; recovery bench (reset_recovery)
+   * - 21
+     - A1's fold sources MA3 and MA4 sat 21 mV from triode (VSD 0.193 V against
+       Vdsat 0.172 V at ss_cold), at a fold current of 2.9 uA against the 4.7 uA of
+       the comments. Some mismatch samples were in triode.
+     - medium
+     - MA3 and MA4 W 24, MA10 W 8, MA12 L 2, wider fold cascodes and bias diode;
+       comments give the measured currents.
+     - loop bench (a1_headroom at every corner, a1_headroom_mismatch over 30
+       samples at every corner)
+   * - 22
+     - At a charge tolerance of 1e-13 or 3e-14 the whole-channel decks moved single
+       rundowns by up to 5.4 ns against a reltol 1e-4 reference, and a repeat's
+       rundown difference by up to 2.2 ns, because the steps through the gate's
+       stop path were 100 ps or more and the charge window moved. Two such errors
+       could fill or hide the second-photon row's 0.4 ns.
+     - high
+     - Time points forced through the 1.8 ns after every photon and stopping edge,
+       with chgtol 3e-13 and reltol 1e-3 for the rest, chosen from a table of
+       settings on one-conversion decks.
+     - doc/simulation_accuracy.md (every rundown within 0.3 ns and every repeat
+       difference within 0.1 ns of the reference at tt and ss_cold)
+   * - 23
+     - The first lean netlist gave each group of parallel fingers one device of the
+       summed width. The kit's corner shift of the threshold depends on W, so the
+       mirror ratio read 32.234 against 32.024 at ss_cold, a rundown 1.5 ns long
+       at 7.8 ns.
+     - medium
+     - Parallel fingers become one finger taken m times with the kit's mult set to
+       the same count, so the corner shift is the finger's and the mismatch is
+       drawn at 1/sqrt(m) of a finger's; resistor segments stay as drawn.
+     - mirror bench at tt and ss_cold on Magic's extraction and on the lean
+       netlist, 2026-12-20 (equal figures); tests/test_lean_netlist.py
+   * - 24
+     - The model bench ran its five intervals on transistors beside its block
+       decks, two ngspice processes on the one core that signoff gives a bench,
+       and its 31 charge runs took most of its time. The planted model-row fault
+       reruns it at four corners on two cores.
+     - medium
+     - One deck at a time, and a charge every 250 ps (16 runs). On the 125 ps
+       grid the held levels lay within 0.24 mV of a line at tt, 0.03 LSB.
+     - model bench in the clean-clone CI run (its cpu_minutes figure)

@@ -36,8 +36,8 @@ module ctrl (
   localparam logic [6:0] COUNT_LIMIT = 7'd127;
 
   // RESET cycles after the first. A trip leaves CAP about 45 mV below VREF. From 1.13 V,
-  // CAP takes up to 28.2 ns to come within 0.1 mV of VREF through its 200 ohm and 20 pF
-  // (reset bench, ff_hot), so the long RESET gives it 40 ns.
+  // CAP takes up to 14.7 ns to come within 0.1 mV of VREF through its 100 ohm and 20 pF
+  // (reset bench, ff_hot), and the long RESET gives it 40 ns.
   localparam logic [3:0] SHORT_RESET = 4'd3;
   localparam logic [3:0] LONG_RESET = 4'd9;
 

@@ -61,16 +61,17 @@ synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
 | Temperature | 0 | 27 | 85 | C |
 | IREF | | 12.5 | | uA |
 | VREF | | 0.5 | | V |
-| VREF source impedance | | | 200 | ohm |
+| VREF source impedance | | | 100 | ohm |
 | VREF decoupling, pin to VSS | | 20 | | pF |
 | CLK frequency | | 250 | | MHz |
 | Photon rate | | | 1 | MS/s (for the power figure) |
 
-Every bench drives VREF this way: a 0.5 V source behind 200 ohm, with 20 pF from
+Every bench drives VREF this way: a 0.5 V source behind 100 ohm, with 20 pF from
 the pin to VSS. Each reset shares CAP's charge with that capacitor, which then
-recovers through the source with a time constant of about 4.4 ns, so a reference
-with a higher impedance or more decoupling settles more slowly than the figures
-below.
+recovers through the source with a time constant of about 2.2 ns. Behind 200 ohm
+(4.3 ns) CAP took 15.6 to 16.8 ns to settle from the end of a normal rundown, past
+the four RESET cycles, so a reference with a higher impedance or more decoupling
+settles more slowly than the figures below.
 
 The four corners of every result below are tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C, low MIM), ss_hot (1.71 V, 85 C, low MIM) and ff_hot (1.89 V, 85 C, high MIM).
@@ -150,36 +151,33 @@ verdict of the run was SIGNOFF PASS.
 ### Reset since that run
 
 The comparator and reset benches have since moved to the VREF network of
-Operating conditions, which the channel benches already had (the reset bench had
-2 pF at VREF, the comparator bench 1 kohm and none). The reset bench now starts
-CAP 55 mV below VREF, past the worst end of a normal rundown, and also from
-1.13 V, and a recovery bench runs three conversions of the whole channel around an
-RST_N pulse. These figures come from `signoff sim` of the reset and comp benches at
-the four corners and of the recovery bench at ss_hot and ff_hot, on 2026-12-20 at
-commit 21edf17, with rstmux and comp as schematics and the core and gate extracted.
+Operating conditions (the reset bench had 2 pF at VREF, the comparator bench
+1 kohm and none). The reset bench now starts CAP 55 mV below VREF, past the worst
+end of a normal rundown, and also from 1.13 V, and a recovery bench runs three
+conversions of the whole channel around an RST_N pulse. The reset figures below
+come from `signoff sim signoff/onarampstretch.toml reset` at the four corners on
+2026-12-20, with VREF behind 100 ohm, rstmux and comp as schematics. The
+comparator figures come from the comp bench of the same day behind 200 ohm, and
+the recovery bench has not been run since its tolerances changed; the next CI run
+gives both.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Reset settling from a normal rundown | at most 12 ns | 16.11 ns | 15.65 ns | 15.77 ns | 16.76 ns |
-| Reset settling from 1.13 V (own row) | at most 36 ns | 27.51 ns | 27.13 ns | 27.26 ns | 28.21 ns |
-| Comparator delay | at most 15 ns | 7.25 ns | 8.05 ns | 8.66 ns | 6.79 ns |
-| Comparator hysteresis | at least 5 mV | 11.5 mV | 10.7 mV | 13.0 mV | 13.2 mV |
+| Reset settling from a normal rundown | at most 12 ns | 8.46 ns | 8.30 ns | 8.46 ns | 8.83 ns |
+| Reset settling from 1.13 V (own row) | at most 36 ns | 14.34 ns | 14.32 ns | 14.47 ns | 14.71 ns |
+| Comparator delay (200 ohm) | at most 15 ns | 7.25 ns | 8.05 ns | 8.66 ns | 6.79 ns |
+| Comparator hysteresis (200 ohm) | at least 5 mV | 11.5 mV | 10.7 mV | 13.0 mV | 13.2 mV |
 | Follower error | at most 2 mV | 0.19 mV | 0.33 mV | 0.08 mV | 0.33 mV |
-| Rundown move after RST_N (own row, ff_hot) | at most 0.1 LSB | | | 0.042 LSB | 0.054 LSB |
 
-Reset settling from a normal rundown misses its 12 ns at every corner (see
-Limitations). In the recovery bench RST_N falls with CAP at 0.79 V (ss_hot) and
-0.75 V (ff_hot), and the photon of the next conversion reaches its pin 0.6 ns after
-the gate re-arms. CAP is then within 0.002 mV of VREF, against 0.07 to 0.09 mV
-below it for the conversion that follows a normal rundown. Both give the same code
-(48 at ss_hot, 50 at ff_hot), and their rundowns differ by 0.17 and 0.22 ns. The
-same deck without the pulse at ff_hot showed the same 0.22 ns between the first
-conversion after power-on and the next two, which agreed within 0.01 ns, so the
-move comes from how long the channel rested and not from what the reset left.
+In the recovery bench RST_N falls with CAP near 0.8 V, and the photon of the next
+conversion reaches its pin 0.6 ns after the gate re-arms. Its rundown is compared
+with that of a conversion after a normal rundown, at ff_hot, where CAP settles
+slowest from the top of its swing.
 
 The production procedure (`make tester`, run of 2026-12-20 at tt on an earlier gate
-layout and a looser charge tolerance, not repeated since) read 24 conversions back through TDO with no mismatch against CODE and
-measured a gain of 7.751 codes/ns (129.0 ps a code) and an offset of 1.398 codes.
+layout and a looser charge tolerance, not repeated since) read 24 conversions back
+through TDO with no mismatch against CODE and measured a gain of 7.751 codes/ns
+(129.0 ps a code) and an offset of 1.398 codes.
 
 ## Curves
 
@@ -220,13 +218,7 @@ These are known and measured, and stay in the design as it stands:
 - The timing noise is an estimate from .noise on the capacitor, the sources and the
   comparator, because ngspice has no periodic noise analysis and its devices are
   silent in a transient.
-- With the 20 pF VREF network, CAP takes 15.6 to 16.8 ns after a normal rundown
-  to come within 0.1 mV of VREF, against 12 ns, and at tt and ff_hot a little more
-  than the four RESET cycles. What is left when the next photon comes is about
-  0.1 mV, 0.05 ns of rundown. A source of 100 ohm (8.8 ns at ff_hot) or 10 pF of
-  decoupling (11.0 ns) would meet the 12 ns, in runs of the reset bench of
-  2026-12-20 with that network in place of the benches' one.
-- The whole-channel benches run at reltol 1e-3 and a charge tolerance of 3e-14,
-  which moves single rundowns by up to 1 ns (0.25 LSB) against reltol 1e-4, mostly
-  as an offset, and limits how closely the transistor codes can be compared with
-  the model.
+- The whole-channel benches run at reltol 1e-3 and a charge tolerance of 3e-13,
+  with time points forced through the gate's switching after every photon and
+  stopping edge. On one-conversion decks at tt and ss_cold this holds every rundown
+  within 0.3 ns of a reltol 1e-4 reference (doc/simulation_accuracy.md).

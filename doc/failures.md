@@ -239,3 +239,53 @@ of VBN (the neighbouring port) made it faster, and the codes at tt moved by at m
 decks, loading CMP with their own 15 fF, do not see: agreement 13 LSB at ss_cold and
 16 LSB at ss_hot, every conversion still valid. It is the planted model-row fault,
 judged on model_agreement at the four corners.
+
+## A1's fold sources sat at the edge of triode
+
+A1's fold sources MA3 and MA4 (W 12 L 2) sat at MA12's 0.18 V drop, only 21 mV over
+their Vdsat, and carried 7.7 uA instead of 9.4 uA, so the fold ran at 2.9 uA instead of
+the 4.7 uA it was sized for. Under mismatch some samples were in triode (-2.7 mV at
+ff_hot). No row watched it, because the loop still had 84 deg of margin. MA3 and MA4 are
+now W 24 with MA10 W 8, MA12 is L 2 (a 0.29 to 0.35 V drop), and MA5, MA6 and MA11 are
+wider so that VBPC stays above MNA2's Vdsat. The loop bench prints the least VDS over
+Vdsat of A1's saturated devices, and the rows a1_headroom and a1_headroom_mismatch hold
+it at 0.1 V.
+
+## Reset settling with the channel's VREF network
+
+The reset bench had 2 pF at VREF while the channel decks had 20 pF, and it started CAP
+at 1.13 V, a start that four RESET cycles cannot handle. With 20 pF behind 200 ohm, CAP
+took 27 to 28 ns from 1.13 V, because the reset shares CAP's charge with the decoupling,
+which recovers through the source with a 4.3 ns time constant. From the worst end of a
+normal rundown (55 mV below VREF) it still took 15.6 to 16.8 ns against the 12 ns row.
+Every deck now includes one VREF network, with the source at 100 ohm (8.3 to 8.8 ns from
+the normal start, 14.3 to 14.7 ns from 1.13 V), and the controller keeps RESET for ten
+cycles after an overflow or RST_N. The datasheet gives the VREF condition.
+
+## The charge window moved with a loose charge tolerance
+
+The whole-channel decks ran at charge tolerances of 1e-13 and 3e-14 to save time, and
+single rundowns moved by up to 5.4 ns against a reltol 1e-4 reference on a one-conversion
+deck. The waveforms showed why: the rundown slope agreed to 0.02 %, but CHG fell 0.26 ns
+early at 7.8 ns, because the steps through the gate's stop path were 100 ps or more. The
+pulse clock source had hidden part of it, since each of its corners is a breakpoint that
+restarts the step small. The decks now force time points through the 1.8 ns after every
+photon and stopping edge (benches/time_points.inc) and keep the loose tolerance for the
+rest, which holds every rundown within 0.3 ns of the reference at a quarter of its time
+points.
+
+## Merged fingers moved the mirror at the slow corner
+
+The first lean netlist merged parallel fingers into one device of summed width. With nf
+left at 1 the charge current moved 0.9 % at tt, and with nf set to the finger count the
+mirror ratio still read 32.234 against 32.024 at ss_cold, a rundown 1.5 ns long at
+7.8 ns. The kit scales its corner shift of the threshold with W, so a summed width takes
+another shift than its fingers. The lean netlist now takes one finger m times, with the
+kit's mult set to the same count, and the mirror bench gives Magic's figures exactly at
+tt and ss_cold.
+
+## Merged resistor segments lost their heads
+
+Merging RREF's 12 drawn segments into one resistor of the summed length gave 111.4 kOhm
+against 122.0 kOhm, because the kit's model gives every segment a head resistance of its
+own. The lean netlist keeps resistor segments as drawn.
