@@ -4,8 +4,8 @@ Whole channel: calibration delays, five intervals and second-photon repeats
 
 * Tolerances for a whole-channel run, chosen on the one-conversion decks against a
 * reltol 1e-4 reference (doc/simulation_accuracy.md): a loose charge tolerance for the
-* quiet rundown, and forced time points through the gate's switching at every photon
-* and stopping edge, where a loose tolerance alone moved the charge window.
+* quiet rundown, and time points forced from every photon through its stopping edge,
+* where a loose tolerance alone moved the charge window.
 .option chgtol=3e-13 reltol=1e-3 klu
 
 * Conversion slots from 40 ns on, after the long RESET that follows RST_N, each a
@@ -66,40 +66,25 @@ Vphoton photon_source 0 pwl(0 0
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
-* forced time points at each photon and each stopping clock edge
+* forced time points from each photon through its stopping edge, and at each second photon
 .include time_points.inc
-Xpoints_p0 time_points at={p0}
-Xpoints_p1 time_points at={p1}
-Xpoints_p2 time_points at={p2}
-Xpoints_p3 time_points at={p3}
-Xpoints_p4 time_points at={p4}
-Xpoints_p5 time_points at={p5}
-Xpoints_p6 time_points at={p6}
-Xpoints_p7 time_points at={p7}
-Xpoints_p8 time_points at={p8}
-Xpoints_p9 time_points at={p9}
-Xpoints_p10 time_points at={p10}
-Xpoints_p11 time_points at={p11}
-Xpoints_p12 time_points at={p12}
-Xpoints_p13 time_points at={p13}
+Xpoints_p0 charge_points at={p0} interval={s0+edge-p0}
+Xpoints_p1 charge_points at={p1} interval={s1+edge-p1}
+Xpoints_p2 charge_points at={p2} interval={s2+edge-p2}
+Xpoints_p3 charge_points at={p3} interval={s3+edge-p3}
+Xpoints_p4 charge_points at={p4} interval={s4+edge-p4}
+Xpoints_p5 charge_points at={p5} interval={s5+edge-p5}
+Xpoints_p6 charge_points at={p6} interval={s6+edge-p6}
+Xpoints_p7 charge_points at={p7} interval={s7+edge-p7}
+Xpoints_p8 charge_points at={p8} interval={s8+edge-p8}
+Xpoints_p9 charge_points at={p9} interval={s9+edge-p9}
+Xpoints_p10 charge_points at={p10} interval={s10+edge-p10}
+Xpoints_p11 charge_points at={p11} interval={s11+edge-p11}
+Xpoints_p12 charge_points at={p12} interval={s12+edge-p12}
+Xpoints_p13 charge_points at={p13} interval={s13+edge-p13}
+Xpoints_p14 charge_points at={p14} interval={s14+edge-p14}
 Xpoints_p13b time_points at={p13b}
-Xpoints_p14 time_points at={p14}
 Xpoints_p14b time_points at={p14b}
-Xpoints_edge0 time_points at={s0+edge}
-Xpoints_edge1 time_points at={s1+edge}
-Xpoints_edge2 time_points at={s2+edge}
-Xpoints_edge3 time_points at={s3+edge}
-Xpoints_edge4 time_points at={s4+edge}
-Xpoints_edge5 time_points at={s5+edge}
-Xpoints_edge6 time_points at={s6+edge}
-Xpoints_edge7 time_points at={s7+edge}
-Xpoints_edge8 time_points at={s8+edge}
-Xpoints_edge9 time_points at={s9+edge}
-Xpoints_edge10 time_points at={s10+edge}
-Xpoints_edge11 time_points at={s11+edge}
-Xpoints_edge12 time_points at={s12+edge}
-Xpoints_edge13 time_points at={s13+edge}
-Xpoints_edge14 time_points at={s14+edge}
 
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

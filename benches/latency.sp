@@ -13,10 +13,9 @@ Vphoton photon_source 0 pwl(0 0 {photon_time-rise/2} 0 {photon_time+rise/2} {vdd
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
-* forced time points at the photon and the stopping clock edge two periods later
+* forced time points from the photon through the stopping edge two periods later
 .include time_points.inc
-Xpoints_photon time_points at={photon_time}
-Xpoints_edge time_points at={photon_time+8n}
+Xpoints_photon charge_points at={photon_time} interval=8n
 
 .control
 save v(photon) v(valid) v(ovf) v(vdda) v(clk) v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp)

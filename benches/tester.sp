@@ -58,16 +58,12 @@ Vtstart tstart_source 0 pwl(0 0
 Rtstart tstart_source tstart_drive 50
 Xtstart_buffer tstart_drive 0 0 vddd vddd tstart sky130_fd_sc_hd__clkbuf_4
 
-* forced time points at each TSTART edge and each stopping clock edge
+* forced time points from each TSTART edge through its stopping edge
 .include time_points.inc
-Xpoints_p0 time_points at={p0}
-Xpoints_p1 time_points at={p1}
-Xpoints_p2 time_points at={p2}
-Xpoints_p3 time_points at={p3}
-Xpoints_edge0 time_points at={s0+edge}
-Xpoints_edge1 time_points at={s1+edge}
-Xpoints_edge2 time_points at={s2+edge}
-Xpoints_edge3 time_points at={s3+edge}
+Xpoints_p0 charge_points at={p0} interval={s0+edge-p0}
+Xpoints_p1 charge_points at={p1} interval={s1+edge-p1}
+Xpoints_p2 charge_points at={p2} interval={s2+edge-p2}
+Xpoints_p3 charge_points at={p3} interval={s3+edge-p3}
 
 * device under test
 Xdut vdda vddd 0 iref vref clk photon_low rst_n test_high tstart

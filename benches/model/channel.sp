@@ -32,18 +32,13 @@ Vphoton photon_source 0 pwl(0 0
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
-* forced time points at each photon and each stopping clock edge
+* forced time points from each photon through its stopping edge
 .include ../time_points.inc
-Xpoints_p0 time_points at={p0}
-Xpoints_p1 time_points at={p1}
-Xpoints_p2 time_points at={p2}
-Xpoints_p3 time_points at={p3}
-Xpoints_p4 time_points at={p4}
-Xpoints_edge0 time_points at={s0+edge}
-Xpoints_edge1 time_points at={s1+edge}
-Xpoints_edge2 time_points at={s2+edge}
-Xpoints_edge3 time_points at={s3+edge}
-Xpoints_edge4 time_points at={s4+edge}
+Xpoints_p0 charge_points at={p0} interval={s0+edge-p0}
+Xpoints_p1 charge_points at={p1} interval={s1+edge-p1}
+Xpoints_p2 charge_points at={p2} interval={s2+edge-p2}
+Xpoints_p3 charge_points at={p3} interval={s3+edge-p3}
+Xpoints_p4 charge_points at={p4} interval={s4+edge-p4}
 
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
