@@ -269,10 +269,12 @@ single rundowns moved by up to 5.4 ns against a reltol 1e-4 reference on a one-c
 deck. The waveforms showed why: the rundown slope agreed to 0.02 %, but CHG fell 0.26 ns
 early at 7.8 ns, because the steps through the gate's stop path were 100 ps or more. The
 pulse clock source had hidden part of it, since each of its corners is a breakpoint that
-restarts the step small. The decks now force time points through the 1.8 ns after every
-photon and stopping edge (benches/time_points.inc) and keep the loose tolerance for the
-rest, which holds every rundown within 0.3 ns of the reference at a quarter of its time
-points.
+restarts the step small. The decks now force time points from 0.1 ns before every photon
+to 1.7 ns after its stopping edge (benches/time_points.inc) and keep the loose tolerance
+for the rest. Points at the photon and the stopping edge alone still moved a second
+photon's rundown difference by 0.125 ns at ss_cold. With the points through the whole
+charge every rundown stays within 0.1 ns of the reference at tt and ss_cold, at about a
+seventh of its time points.
 
 ## Merged fingers moved the mirror at the slow corner
 
