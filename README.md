@@ -198,13 +198,21 @@ stays in build/ and is rebuilt by `make layout`.
 | switch drivers (15 kit cells) | one row along the south edge of steer, away from CAP |
 | MIM capacitor | above steer and 25 um from its driver row, CAP about 10 um of met3 and met4 |
 
-The core is 150.4 by 166.9 um (25,097 um2). signoff/core.toml judges it on its
+The core is 151.4 by 166.9 um (25,264 um2). signoff/core.toml judges it on its
 own: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match
 of 112 devices, and the charge row on the extracted netlist at the four corners.
-A planted slip (the CAP riser with no via to the MIM run) must fail its LVS. The
-models configuration takes the same extracted core through its layout key, so
-every bench that holds the core (channel, latency, power, mirror, charge, noise)
-runs on it. The loop bench has to open VGK inside the core, so it keeps the
+A planted slip (the CAP riser with no via to the MIM run) must fail its LVS.
+
+Every configuration simulates lean netlists of the drawn core and gate, which
+`make lean` writes with onarampstretch/lean_netlist.py from Magic's flat extraction
+and which signoff takes through the cells' `extracted` key (it checks that they match
+the schematic and keep Magic's capacitance). Shorted dummies are dropped, parallel
+fingers become one finger taken m times with the kit's mult set to the same count,
+so that the corner shift and the mismatch are the fingers', and resistor segments
+and every capacitance stay as drawn. The core goes from 229 devices to 107 and the
+gate from 180 to 178, and the mirror bench gives Magic's figures exactly at tt and
+ss_cold. Every bench that holds the core (channel, latency, power, mirror, charge,
+noise) runs on it. The loop bench has to open VGK inside the core, so it keeps the
 schematic blocks and repeats the wire loads of the extraction.
 
 The interval gate is drawn by layout/gate.py: fourteen kit cells in one row with
@@ -251,14 +259,17 @@ everything that failed is on signoff/pending.
     make tester    # the production procedure in test mode on transistors, then the code density on the model
     make flow      # the controller through the kit's stock OpenROAD flow: violations, slack and power
     make plots     # the datasheet's plots, from the signoff run named by RUN
-    make test      # builds the controller and the layouts, runs pytest and `signoff run` on every configuration in signoff/
+    make lean      # the layouts, Magic's extraction and the lean netlists that every bench simulates
+    make test      # builds the controller, the layouts and the lean netlists, runs pytest and `signoff run` on every configuration in signoff/
 
     python -m onarampstretch.model --corner ss --events 100000
 
-The model command runs the model bench at ss_cold and ss_hot through `signoff sim`
-(its block decks afresh, then the five intervals on transistors), then a
+Every target that simulates builds the controller and the lean netlists first. The
+model command runs `make rtl lean`, then the model bench's block decks afresh at
+ss_cold and ss_hot through `signoff sim` (about four minutes), then a
 code-density histogram of 100000 uniform arrivals on the model, and prints INL and
-DNL in LSB with a plot of both. `--params FILE` reuses the parameters that a model
+DNL in LSB with a plot of both. `--agreement` also runs the five intervals on
+transistors and prints the model's agreement with them. `--params FILE` reuses the parameters that a model
 bench run wrote, which takes a fraction of a second. `make logic` runs the
 controller's self-checking bench in Icarus, and `make tables` rebuilds the device
 tables in doc/tables/. `JOBS` sets how many runs go side by side (all cores by
@@ -301,9 +312,9 @@ default). doc/datasheet.md is the datasheet.
 | layout/ | the drawing scripts of the core (core.py, steer.py, with devices.py and tracks.py) and of the gate (gate.py), and plot.py for the layout pictures |
 | flow/ | the controller's ORFS configuration, constraints, activity testbench and the flow script |
 | signoff/ | the sign-off configurations (onarampstretch.toml, core.toml, gate.toml), the locked limits and the pending list |
-| crossed/, tester/ | configurations run outside CI: the crossed corners and the production procedure |
+| crossed/, tester/, accuracy/ | configurations run outside CI: the crossed corners, the production procedure and the one-conversion decks that chose the whole-channel tolerances |
 | tests/ | pytest files, their cases, the controller's Icarus bench and the planted faults |
-| doc/ | datasheet, design review table, design failures, crossed corners, device tables and plots |
+| doc/ | datasheet, design review table, design failures, crossed corners, simulation settings, device tables and plots |
 
 ## Design notes
 
@@ -329,32 +340,27 @@ covers the tree's insertion delay there.
 
 The controller counts clock cycles from the first cycle that sees STOP, passes CMP
 through two flip-flops, and latches the count when the synchronised CMP falls
-after having risen. It then drops ARM for four cycles, which clears the gate and
-closes the reset switch. TEST passes its own two flip-flops and is taken into the
+after having risen. It then drops ARM for four cycles, or ten after an overflow or
+RST_N, which clears the gate and closes the reset switch. TEST passes its own two flip-flops and is taken into the
 mode only in a RESET cycle, so the start mux never switches while the gate is
 armed. In ngspice the controller runs in Icarus through d_cosim, with bridges of a
-few picoseconds and a kit buffer on every output.
+few picoseconds. ARM, HOLD and TMODE reach the gate through kit buffers, and the
+pins CODE, VALID, BUSY, OVF and TDO are driven by their bridges.
 
-The whole-channel decks set reltol to 1e-3 and the KLU solver. ngspice forces its
-truncation-error factor to 1 when XSPICE devices are present, so Newton's
-tolerance sets the step. The charge tolerance sets the rest. The channel deck at
-tt on 2026-12-20, all else equal:
-
-| Charge tolerance | CPU time | Calibrated error | Code step | Worst rundown move against reltol 1e-4 |
-|---|---|---|---|---|
-| 1e-13 | 17.7 min | 1.1 LSB | 130.0 ps | 2.8 ns |
-| 3e-14 | 24.5 min | 0.625 LSB | 126.8 ps | 1.0 ns |
-| 1e-14 | 37.5 min | 0.5 LSB | 126.6 ps | 0.3 ns |
-| reltol 1e-4, default | 81 min | 0.5 LSB | 126.4 ps | reference |
-
-The channel bench and the model bench's five intervals run at 3e-14. The latency
-and power decks stay at 1e-13, which moves a single rundown by a few ns, far inside
-their limits. The block benches keep reltol 1e-4 and the default charge
-tolerance.
+The whole-channel decks (channel, latency, power, tester, recovery and the model
+bench's five intervals) run at reltol 1e-3, a charge tolerance of 3e-13 and KLU,
+with time points forced from every photon through its stopping edge
+(benches/time_points.inc), and a clock source with no breakpoints. The loose
+tolerance alone moved the charge window through the gate's edges, and single
+rundowns by up to 5.4 ns. With the forced points every rundown of a one-conversion
+deck stays within 0.1 ns of a reltol 1e-4 reference at tt and ss_cold, and the
+difference that the second-photon row judges within 0.011 ns of the reference's.
+doc/simulation_accuracy.md holds the table of settings tried and the levers. The
+block benches keep reltol 1e-4 and the default charge tolerance.
 
 The model (onarampstretch/model.py) follows the plan's equations. The charge is
 the transient charge slope of the core, with its residual against a line in T from
-31 charges one 125 ps step apart, the rundown is the transient slope of CAP in a
+16 charges one 250 ps step apart, the rundown is the transient slope of CAP in a
 rundown as a function of the CAP voltage, and the comparator's trip and delay are
 taken at that slope. The count adds the synchroniser latency read from the
 controller, and timing noise from the noise bench is drawn from a fixed seed. All
