@@ -1,10 +1,11 @@
 Recovery: a conversion right after RST_N in mid-rundown against one after a normal rundown
 .include ../analog/onarampstretch.spice
 
-* The channel bench's tolerances. Its forced time points need photons at known times,
-* and these follow BUSY, so the deck goes without them: both conversions start at the
-* same phase of the clock, and the figure is the difference of their rundowns.
-.option chgtol=3e-13 reltol=1e-3 klu
+* The reference tolerances of the one-conversion decks. The channel's forced time points
+* need photons at known times, and these follow BUSY. At the channel's tolerances without
+* the points this deck gave 0.063 LSB at ff_hot where reltol 1e-4 gave 0.110 LSB
+* (accuracy/recovery.sh, 2026-12-20), so it runs at the reference's.
+.option reltol=1e-4
 
 * supplies, reference current and VREF
 Vvdda vdda 0 {vdd}
