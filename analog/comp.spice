@@ -1,6 +1,6 @@
 * comp: preamp, push-pull gain stage with switched hysteresis current, output inverter
 
-.subckt comp VDDA VSS INP INN VBN CMP
+.subckt comp VDDA VSS INP INN VBN CMP RST
 
 * bias leg, two VBN units into the pMOS diode (6.25 uA)
 XMNB1 pbias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ rundown unit copy
@@ -31,5 +31,11 @@ XMHP pre_p CMP hyst VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 * output inverter
 XM15 CMP outb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ drives the synchroniser's D input
 XM16 CMP outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+
+
+* state clear: CMP held low while the reset switch is closed. CAP then sits at VREF, inside
+* the hysteresis, so an overflow or RST_N in mid-rundown left CMP high and the next charge
+* saw no comparator edge, whose kickback moved that rundown by 0.11 LSB (recovery bench).
+XMCLR CMP RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ outdrives XM15 until the latch flips
 
 .ends comp

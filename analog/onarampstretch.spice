@@ -10,7 +10,7 @@
 
 Xcore VDDA VSS IREF CHG RUN CAP VBN VBNC core
 Xreset VDDA VSS CAP VREF RST TEST VBN ATEST rstmux
-Xcomp VDDA VSS CAP VREF VBN CMP comp
+Xcomp VDDA VSS CAP VREF VBN CMP RST comp
 Xgate VDDD VSS PHOTON TSTART TMODE CLK ARM HOLD CHG RUN RST START STOP gate
 Xctrl VDDD VSS CLK RST_N START STOP CMP TEST TSTART ARM HOLD TMODE
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VALID BUSY OVF TDO ctrl

@@ -24,7 +24,7 @@ Iramp inp 0 pwl(0 0 20n 0 20.1n 3.125u 82.4n 3.125u 82.5n 0 100n 0 100.1n -1.5u 
 + 120.1n -75n 720n -75n 720.1n 1.5u 730n 1.5u 730.1n 75n 1330n 75n 1330.1n 0)
 .ic v(inp)=0.6
 
-XDUT vcmp 0 inp vref vbn cmp comp
+XDUT vcmp 0 inp vref vbn cmp 0 comp
 
 * load: the synchroniser's first flip-flop and the route to it
 XFF 0 cmp 0 0 vddd vddd q sky130_fd_sc_hd__dfxtp_1

@@ -31,7 +31,7 @@ Iprobe 0 cap dc 0 ac 1
 * channel
 Xcore vdda 0 iref chg run cap vbn vbnc core
 Xreset vdda 0 cap vref rst test vbn atest rstmux
-Xcomp vdda 0 cap vref vbn cmp comp
+Xcomp vdda 0 cap vref vbn cmp 0 comp
 
 * loads
 Ccmp cmp 0 10f

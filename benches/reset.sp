@@ -33,7 +33,7 @@ Xhigh_buffer high_src 0 0 vddd vddd high sky130_fd_sc_hd__buf_2
 * overflow or RST_N can leave CAP.
 XCAP cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XRESET vdda 0 cap vref rst low vbn atest_reset rstmux
-XCOMP vdda 0 cap vref vbn cmp comp
+XCOMP vdda 0 cap vref vbn cmp rst comp
 .param cap_start=0.445
 .ic v(cap)={cap_start}
 

@@ -26,7 +26,7 @@ Iramp inp 0 pwl(0 0 20n 0 20.1n {ramp_current} {fall_end} {ramp_current} {fall_e
 + {fall_end+640.1n} 75n {fall_end+1240n} 75n {fall_end+1240.1n} 0)
 .ic v(inp)=0.56
 
-XDUT vcmp 0 inp vref vbn cmp comp
+XDUT vcmp 0 inp vref vbn cmp 0 comp
 
 * the synchroniser's input bridge and the route to it
 Cwire cmp 0 15f

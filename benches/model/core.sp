@@ -31,7 +31,7 @@ Xhold_buffer hold_source 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 Xgate vddd 0 photon 0 0 clk arm hold chg run rst start stop gate
 Xcore vdda 0 iref chg run cap vbn vbnc core
 Xreset vdda 0 cap vref rst 0 vbn atest rstmux
-Xcomp vdda 0 cap vref vbn cmp comp
+Xcomp vdda 0 cap vref vbn cmp rst comp
 
 * loads as in the channel
 Cwire_cmp cmp 0 15f
