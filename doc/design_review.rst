@@ -255,3 +255,14 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - One deck at a time, and a charge every 250 ps (16 runs). On the 125 ps
        grid the held levels lay within 0.24 mV of a line at tt, 0.03 LSB.
      - model bench in the clean-clone CI run (its cpu_minutes figure)
+   * - 25
+     - CAP is reset to VREF, inside the comparator's hysteresis, so CMP kept its state
+       through RESET: low after a trip, high after an RST_N or an overflow. The first
+       conversion after RST_N in mid-rundown then saw no comparator edge during its
+       charge, and its rundown moved by 0.110 LSB at ff_hot at reltol 1e-4. At the
+       channel's tolerances the same deck read 0.063 LSB.
+     - medium
+     - comp holds CMP low while RST is high; the recovery bench runs at the
+       reference tolerances, because its photons follow BUSY and no time points
+       can be placed ahead of them.
+     - recovery bench (reset_recovery at ff_hot); accuracy/recovery.sh

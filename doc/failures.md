@@ -291,3 +291,13 @@ tt and ss_cold.
 Merging RREF's 12 drawn segments into one resistor of the summed length gave 111.4 kOhm
 against 122.0 kOhm, because the kit's model gives every segment a head resistance of its
 own. The lean netlist keeps resistor segments as drawn.
+
+## The first conversion after RST_N started with CMP high
+
+The recovery bench at reltol 1e-4 moved the rundown of the conversion after an RST_N in
+mid-rundown by 0.110 LSB at ff_hot against one after a normal rundown. CAP is reset to
+VREF, inside the comparator's hysteresis, so CMP kept the state it had when the reset
+began: low after a trip, but high (1.50 V) after an RST_N or an overflow with CAP near
+0.75 V. A normal conversion then sees CMP rise during the charge, with its kickback on
+CAP, and the first one after RST_N did not. An nMOS in comp now holds CMP low while RST
+is high, so every conversion starts from the low state.
