@@ -3,8 +3,9 @@ Recovery: a conversion right after RST_N in mid-rundown against one after a norm
 
 * The reference tolerances of the one-conversion decks. The channel's forced time points
 * need photons at known times, and these follow BUSY. At the channel's tolerances without
-* the points this deck gave 0.063 LSB at ff_hot where reltol 1e-4 gave 0.110 LSB
-* (accuracy/recovery.sh, 2026-12-20), so it runs at the reference's.
+* the points this deck gave 0.063 LSB at ff_hot where reltol 1e-4 gave 0.110 LSB, and
+* 0.063 against 0.053 LSB once comp cleared its state in RESET (accuracy/recovery.sh,
+* 2026-12-20), so it runs at the reference's.
 .option reltol=1e-4
 
 * supplies, reference current and VREF
