@@ -66,7 +66,8 @@ Vphoton photon_source 0 pwl(0 0
 Rphoton photon_source photon_drive 50
 Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 
-* forced time points from each photon through its stopping edge, and at each second photon
+* forced time points from each photon through its stopping edge, and at the second photon
+* in RUNDOWN (the one in CHARGE lies inside its conversion's points)
 .include time_points.inc
 Xpoints_p0 charge_points at={p0} interval={s0+edge-p0}
 Xpoints_p1 charge_points at={p1} interval={s1+edge-p1}
@@ -83,7 +84,6 @@ Xpoints_p11 charge_points at={p11} interval={s11+edge-p11}
 Xpoints_p12 charge_points at={p12} interval={s12+edge-p12}
 Xpoints_p13 charge_points at={p13} interval={s13+edge-p13}
 Xpoints_p14 charge_points at={p14} interval={s14+edge-p14}
-Xpoints_p13b time_points at={p13b}
 Xpoints_p14b time_points at={p14b}
 
 .control

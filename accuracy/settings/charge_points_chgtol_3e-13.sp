@@ -4,4 +4,4 @@ One conversion: forced time points from the photon through the stopping edge's s
 .include ../conversion.inc
 .include ../../benches/time_points.inc
 Xpoints_conversion charge_points at={photon_at} interval={interval}
-Xpoints_second time_points at={second_at}
+Xpoints_second time_points at={case == 4 ? second_at : 1}

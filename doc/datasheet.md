@@ -101,6 +101,10 @@ closes while RST_N is low and the ten cycles count from its release. After an
 overflow, for example, VALID and OVF rise together and the gate ignores photons
 for the next 40 ns.
 
+CAP is reset to VREF, inside the comparator's hysteresis, so comp holds CMP low for as
+long as the reset switch is closed. Every conversion then starts from the comparator's
+low state and sees CMP rise during its charge, after a trip, an overflow or RST_N alike.
+
 In test mode (TEST high at a RESET state) TSTART replaces PHOTON as the start
 edge. After the charge, the controller holds CAP at its peak with RUN off, and the
 test follower shows it on ATEST, until TSTART falls. The rundown and count then
