@@ -354,7 +354,7 @@ with time points forced from every photon through its stopping edge
 tolerance alone moved the charge window through the gate's edges, and single
 rundowns by up to 5.4 ns. With the forced points every rundown of a one-conversion
 deck stays within 0.1 ns of a reltol 1e-4 reference at tt and ss_cold, and the
-difference that the second-photon row judges within 0.011 ns of the reference's.
+difference that the second-photon row judges within 0.014 ns of the reference's.
 doc/simulation_accuracy.md holds the table of settings tried and the levers. The
 block benches keep reltol 1e-4 and the default charge tolerance.
 

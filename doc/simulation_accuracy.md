@@ -77,13 +77,18 @@ clock, and moved that rundown by -0.65 ns against a pulse-clock reference.
 
 The reference ran at commit ebb473c on the final circuit: A1 repaired, the lean
 netlists (one finger taken m times), the controller's long RESET and VREF behind
-100 ohm. The settings ran at b0ac00d and 68b6b57, on the same circuit.
+100 ohm. The settings ran at b0ac00d and 31f7855, on the same circuit. At 31f7855 the
+windows of charge_points lie 1.825 ns apart with their corners 3.7 ps off the round
+times of the other sources (a first form, 1.8 ns apart, stopped one model deck with a
+time step of 3e-22 s, and gave -0.092 and +0.011 ns here).
 
 | Setting | Corners | CPU s a conversion | Points a ns | Worst rundown move (ns) | Worst repeat difference move (ns) | Within 0.3 and 0.1 ns |
 |---|---|---|---|---|---|---|
-| charge_points_chgtol_3e-13 | ss_cold, tt | 28 | 7.1 | -0.092 (ss_cold case 0) | +0.011 (ss_cold case 3) | yes |
+| charge_points_chgtol_3e-13 | ss_cold, tt | 39 | 7.2 | +0.094 (tt case 0) | -0.014 (tt case 3) | yes |
 | points_chgtol_3e-13 | ss_cold, tt | 29 | 5.6 | +0.195 (tt case 0) | +0.125 (ss_cold case 3) | no |
 
+The charge_points row ran five at a time beside three other runs on eight cores, the
+points row two at a time beside four others.
 The reference took 185 to 280 s a conversion here, at 46 to 50 points a ns. Cases 1
 and 3 alone at ss_cold (build/accuracy/probe_case3, against the reference's 185.522
 and 185.518 ns):
@@ -96,7 +101,7 @@ and 185.518 ns):
 
 The whole-channel decks therefore run at chgtol 3e-13, reltol 1e-3 and KLU, with
 charge_points from every photon (or TSTART edge) through its stopping edge and
-time_points at every second photon. The power deck keeps the tolerances without the
+time_points at a second photon in RUNDOWN. The power deck keeps the tolerances without the
 points, because its figure is an average over 2 us. The recovery deck's photons follow
 BUSY, so no points can be placed ahead of them; accuracy/recovery.sh runs it as CI does
 and again at the reference tolerances, and its two figures are compared below.
