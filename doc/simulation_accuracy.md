@@ -50,7 +50,8 @@ their final form and the long RESET. The reference (commit fee5e99) and the chgt
 without forced points ran on Magic's extraction of the core and gate (chgtol 1e-13
 with a kit buffer on every controller output, 3e-14 and 1e-14 at ff32260 with the pin
 buffers removed). The other rows ran on the first lean netlists (summed fingers with
-nf), branch commits bd03733 and a9629cf, which matched Magic's extraction at tt to
+nf), at commit 64b6b85 with the settings and time points of fc5a342 and c7ce54b picked
+onto it, which matched Magic's extraction at tt to
 0.05 ns but not at ss_cold (1.5 ns at 7.8 ns), so only their tt rows are shown.
 "points" is forced points at the photon and at the stopping edge only.
 
