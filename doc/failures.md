@@ -301,3 +301,12 @@ began: low after a trip, but high (1.50 V) after an RST_N or an overflow with CA
 0.75 V. A normal conversion then sees CMP rise during the charge, with its kickback on
 CAP, and the first one after RST_N did not. An nMOS in comp now holds CMP low while RST
 is high, so every conversion starts from the low state.
+
+## The latency photon was caught by its own edge
+
+With the smooth clock source, the clock buffer's output edge came later against the
+photon's than with the pulse source, by more than the capture offset at tt and ff_hot.
+The latency bench's photon, placed on a clock edge, was then caught by that edge and
+charged 4 ns: the latency read 141 ns there (CI runs of 55f29a3 and 2cf7397), and the
+row's worst came from the other two corners. The photon now crosses 0.1 ns after the
+clock source's edge, is missed by it at every corner, and charges 7.9 to 8 ns.
