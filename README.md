@@ -34,65 +34,71 @@ CAP when a branch turns on. The current devices are long-channel units.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-20 on this machine: `bash
-.ci/run` in a clean clone of commit 18c6554 with an empty HOME (the run named "CI
+.ci/run` in a clean clone of commit fb6ffcf with an empty HOME (the run named "CI
 run" below). The core (runsrc, chgsrc, steer and the MIM capacitor) and the
-interval gate are their extracted layouts, while rstmux, comp and the output
-buffers are schematics. signoff marks a row "on the schematic" whenever any cell of
-its bench is a schematic, so the From column says which netlist carries each
-figure. doc/datasheet.md holds the same table with the plots.
+interval gate are simulated as lean netlists of their extracted layouts, while
+rstmux, comp and the kit buffers are schematics. signoff marks a row "on the
+schematic" whenever any cell of its bench is a schematic, so the From column says
+which netlist carries each figure. doc/datasheet.md holds the earlier run's table
+with the plots.
 
 The five interval codes of that run, transistors (and the model):
 
 | Interval (ns) | 4.2 | 5.1 | 6.0 | 6.9 | 7.8 |
 |---|---|---|---|---|---|
-| tt | 33 (33) | 40 (41) | 47 (48) | 55 (55) | 62 (62) |
-| ss_cold | 33 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
-| ss_hot | 33 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (61) |
+| tt | 34 (33) | 41 (40) | 48 (48) | 55 (55) | 62 (62) |
+| ss_cold | 33 (33) | 40 (40) | 47 (47) | 54 (54) | 61 (62) |
+| ss_hot | 33 (33) | 40 (40) | 47 (48) | 55 (55) | 62 (62) |
 | ff_hot | 34 (34) | 41 (41) | 48 (48) | 55 (55) | 62 (62) |
 
 | Row | Limit | Result (worst, where) | From | Status |
 |---|---|---|---|---|
-| function_typ, function | 5 valid, rising codes | 5 at every corner | extracted core and gate | met |
-| code_step | 112.5 to 137.5 ps | 126.1 to 128.5 ps (ss_cold) | extracted core and gate | met |
-| calibrated_error | at most 1 LSB | 0.175 to 0.625 LSB (tt) | extracted core and gate | met |
-| ratio_sigma | at most 1.5 % | 0.86 % (tt, 30 samples) | extracted core | met |
-| latency | at most 320 ns | 273.2 ns (tt) | extracted core and gate | met |
-| timing_noise | at most 40 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met |
-| timing_noise_stretch | at most 20 ps | 14.8 ps (tt, 85 C) | extracted core, estimate from .noise | met (stretch) |
-| analog_power | at most 1.6 mW | 0.359 mW (tt) | extracted core and gate | met |
-| controller_power | at most 1.6 mW | 0.739 mW (tt) | routed netlist, activity from Icarus | met |
-| power_mw (goal) | at most 1.6 mW | 1.098 mW | analog plus controller | met |
-| inl | at most 1 LSB | 0.074 LSB (ss_cold) | model | met |
-| dnl | at most 0.3 LSB | 0.072 LSB (ss_cold) | model | met (stretch) |
-| model_agreement | at most 1 LSB | 1 LSB (tt; 0 at the other corners) | model against transistors | met |
+| function_typ, function | 5 valid, rising codes | 5 at every corner | lean core and gate | met |
+| code_step | 112.5 to 137.5 ps | 125.9 to 127.3 ps (ss_cold) | lean core and gate | met |
+| calibrated_error | at most 1 LSB | 0.375 to 0.5 LSB (ss_hot) | lean core and gate | met |
+| ratio_sigma | at most 1.5 % | 1.42 % (tt, 30 samples) | lean core | met |
+| latency | at most 320 ns | 269.0 ns (ff_hot) | lean core and gate | met |
+| timing_noise | at most 40 ps | 14.8 ps (tt, 85 C) | lean core, estimate from .noise | met |
+| timing_noise_stretch | at most 20 ps | 14.8 ps (tt, 85 C) | lean core, estimate from .noise | met (stretch) |
+| analog_power | at most 1.6 mW | 0.362 mW (tt) | lean core and gate | met |
+| controller_power | at most 1.6 mW | 0.764 mW (tt) | routed netlist, activity from Icarus | met |
+| power_mw (goal) | at most 1.6 mW | 1.126 mW | analog plus controller | met |
+| inl | at most 1 LSB | 0.086 LSB (ss_hot) | model | met |
+| dnl | at most 0.3 LSB | 0.049 LSB (ss_hot) | model | met (stretch) |
+| model_agreement | at most 1 LSB | 1 LSB (tt, ss_cold, ss_hot; 0 at ff_hot) | model against transistors | met |
 | stability | at least 60 deg | 83.6 deg (ss_cold) | schematic blocks with the extracted wire loads | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | route_violations | 0 | 0 | controller, stock flow | met |
-| setup_slack, hold_slack | at least 0 | 0.247 ns, 0.210 ns | routed controller, slow and fast, 5 % derate | met |
-| capture_offset (own) | 0 to 0.15 ns | 0.025 to 0.065 ns | extracted gate, from its pins | met |
-| charge_residual (own) | at most 1 fC | 0.235 fC (ss_hot) | extracted core | met |
-| idle_leakage (own) | at most 2 nA | 0.014 nA (ff_hot) | extracted core | met |
-| second_photon (own) | at most 0.1 LSB | 0.026 LSB (ss_hot), no code changed | extracted core and gate | met |
-| comparator_delay (own) | at most 15 ns | 8.66 ns (ss_hot) | schematic | met |
+| setup_slack, hold_slack | at least 0 | 0.073 ns, 0.209 ns | routed controller, slow and fast, 5 % derate | met |
+| a1_headroom (own) | at least 0.1 V | 0.154 V (ss_cold) | schematic blocks | met |
+| a1_headroom_mismatch (own) | at least 0.1 V | 0.146 V (ss_cold, mean less 3 sigma of 30 samples) | schematic blocks | met |
+| capture_offset (own) | 0 to 0.15 ns | 0.025 to 0.065 ns | lean gate, from its pins | met |
+| charge_residual (own) | at most 1 fC | 0.232 fC (ss_hot) | lean core | met |
+| idle_leakage (own) | at most 2 nA | 0.014 nA (ff_hot) | lean core | met |
+| second_photon (own) | at most 0.1 LSB | 0.012 LSB (ss_hot), no code changed | lean core and gate | met |
+| comparator_delay (own) | at most 15 ns | 8.70 ns (ss_hot) | schematic | met |
 | comparator_hysteresis (own) | at least 5 mV | 10.7 mV (ss_cold) | schematic | met |
-| reset_settling (own) | at most 12 ns | 8.62 ns (ss_hot) | schematic | met |
+| reset_settling (own) | at most 12 ns | 8.84 ns (ff_hot), from 55 mV below VREF | schematic | met |
+| reset_settling_long (own) | at most 36 ns | 14.7 ns (ff_hot), from 1.13 V | schematic | met |
 | follower_error (own) | at most 2 mV | 0.33 mV (ss_cold) | schematic | met |
+| reset_recovery (own) | at most 0.1 LSB | 0.053 LSB (ff_hot) | lean core and gate | met |
 
 signoff/core.toml and signoff/gate.toml judged the drawn core and gate in the same
-CI run: zero DRC errors, LVS matches, their rows on the extracted netlists at every
+CI run: zero DRC errors, LVS matches, their rows on the lean netlists at every
 corner, and for the core the planted layout slip caught. All three verdicts of that
 run were SIGNOFF PASS, signoff/onarampstretch.toml's included: every row met at
 every corner, and its three planted faults caught. The comparator's hysteresis
 switches on one gate net failed comparator_hysteresis, the controller latching
 from the first synchroniser stage failed logic_bench, and the CMP route's load
-typed as 15p in place of 15f failed model_agreement at all four corners (11 to 16
+typed as 15p in place of 15f failed model_agreement at all four corners (11 to 15
 LSB), because the model's block decks load CMP with their own 15 fF.
 
-calibrated_error and second_photon had been missed in earlier runs (1.1 LSB at tt
-and 0.116 LSB at ss_cold), which were put down to the drawn gate. Runs of the
-channel deck at tt with three charge tolerances showed that the whole-channel decks'
-loose charge tolerance made those errors, not the gate (doc/failures.md): the
-channel decks now run at 3e-14. The gate layout is unchanged.
+Three figures sit close to their limits. model_agreement is 1 LSB at three corners,
+where the model's trip comes 0.35 LSB off the transistors' at tt and ss_cold.
+ratio_sigma is 1.42 % from the 30 fixed samples; 100 samples at tt gave 1.29 % on the
+lean netlist and 1.15 % on Magic's extraction (signoff sim with --samples 100,
+2026-12-20), which differ by 1.6 times the spread of such an estimate. The
+idle_leakage figure is mostly ngspice's gmin of 1 pA/V a device into CAP.
 
 The ideal-quantiser case of the calibration (gain within 10 %, every phase) gives
 0.675 LSB at worst, against the 0.66 LSB that the design review allots it. That
@@ -368,31 +374,33 @@ of them come from decks that the model bench runs at the corner it models.
 
 ## Run times
 
-The CI run took 45.8 minutes of wall time and 240 CPU-minutes on eight cores
-(`/usr/bin/time` around `.ci/run`), against the specification's aim of 30 minutes;
-it is on signoff/pending. signoff/core.toml, signoff/gate.toml and the builds took
-about 2.5 minutes, the benches of signoff/onarampstretch.toml 27.2 minutes, set by
-the four channel runs (about 25 CPU-minutes each at a charge tolerance of 3e-14),
-and its planted faults 16.1 minutes. signoff runs a fault's row with two cores, so
-the model-row fault reran the model bench at its four corners two at a time, with
-half the machine idle. The plan's CPU budgets are still missed: a channel run took
-about 25 CPU-minutes (8 in the plan) and the model bench 13.7 to 14.8 CPU-minutes a
-corner by its own count (5 in the plan). A sampling profile of a channel run showed
-90 % of the time in ngspice's own code (the device models) and under 0.1 % in
-Icarus, so the time follows the number of devices: the extracted core keeps every
-finger and dummy as a device (229 against about 130 in the schematic). Drawing the
-core with fewer, wider fingers, and splitting the channel and model decks into
-conversions that run side by side, are where the time can be won back.
+The CI run took 23.9 minutes of wall time and 99.4 CPU-minutes on eight cores (`/usr/bin/time`
+around `.ci/run` in a clean clone of fb6ffcf with an empty HOME), against targets of
+27 minutes and 130 CPU-minutes; a two-core machine needs about half the CPU-minutes
+in wall time, well inside CI's two hours. The builds, pytest and signoff/core.toml
+and signoff/gate.toml take about 5 minutes, the benches of signoff/onarampstretch.toml
+13.0 minutes, set by the channel's four runs and the recovery bench, and the planted
+faults 8.6 minutes, most of it the model-row fault's four model-bench runs on the two cores
+that signoff gives a fault. doc/simulation_accuracy.md records how the whole-channel
+decks got there: a clock source with no breakpoints, time points forced only through
+each conversion's charge, lean netlists of the drawn cells, and the controller's
+pins through their bridges.
 
 | Run | Time | Where it was read |
 |---|---|---|
-| CI run, whole | 45.8 min wall, 240 CPU-min | `/usr/bin/time` around `.ci/run` |
-| its onarampstretch.toml benches, and its faults | 27.2 min and 16.1 min | report.json of the CI run |
-| CI run of 5fd7239 (README and datasheet added), whole | 44.3 min wall, 229 CPU-min, the same figures | `/usr/bin/time` around `.ci/run` in a clean clone, empty HOME |
-| CI run of 74c9c37, with a model-row fault that reran the model bench at four corners | over 40 min, stopped | the fault alone took 20.8 min in report.json |
-| model bench, each corner | 13.7 to 14.8 CPU-min | the bench's own cpu_minutes in the CI run |
-| channel, tt, charge tolerance 1e-13, 3e-14, 1e-14 | 17.7, 24.5, 37.5 CPU-min | `/usr/bin/time` around `signoff sim`, 2026-12-20 |
-| flow | 3 to 3.5 min wall, under 4 CPU-min on two cores | `/usr/bin/time` around `bash flow/run.sh`, 2026-12-20 |
-| make tester | 117 CPU-min, 61 min wall at two runs at a time | the run of 2026-12-20 in build/sim/tester_tt |
-| channel, tt, reltol 1e-4, no KLU | 29 to 35 CPU-min | the CI runs of 59b42e3 and 52c787b |
-
+| CI run of fb6ffcf, whole | 23.9 min wall, 99.4 CPU-min | `/usr/bin/time` around `.ci/run`, clean clone, empty HOME |
+| CI run of 2cf7397, whole | 27.7 min wall, 97.7 CPU-min; the recovery bench started last | the same |
+| CI run of 55f29a3, whole | 31.2 min wall, 115 CPU-min; the model's channel deck stopped at tt on a time step of 3e-22 s | the same |
+| its onarampstretch.toml benches, and its faults (fb6ffcf) | 13.0 min and 8.6 min | report.json of the CI run |
+| channel bench, each corner | 7.3 to 7.8 min on one thread | run.log times of the CI run of fb6ffcf |
+| model bench, each corner | 4.56 to 4.77 CPU-min | the bench's own cpu_minutes in the CI run of fb6ffcf |
+| recovery bench, ff_hot | 7.3 min on one thread, at reltol 1e-4 | run.log times of the CI run of fb6ffcf |
+| latency, each corner; power | 41 to 45 s; 129 s | run.log times of the CI run of 2cf7397 |
+| flow | 3.1 min wall on two cores | command.log times of the CI run of 2cf7397 |
+| model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20 |
+| `make -n typ`, fresh clone of 6a58707 | lists the controller, both layouts, Magic's extraction and the lean netlists ahead of the simulation | 2026-12-20 |
+| one conversion, chosen setting and reference | 28 to 39 s and 185 to 280 s | doc/simulation_accuracy.md |
+| CI run of 18c6554, at the earlier whole-channel settings | 45.8 min wall, 240 CPU-min | `/usr/bin/time` around `.ci/run` |
+| channel bench of 18c6554, each corner | about 25 CPU-min | the same run |
+| model bench of 18c6554, each corner | 13.7 to 14.8 CPU-min | its own cpu_minutes |
+| make tester | 117 CPU-min, 61 min wall at two runs at a time, on an earlier gate layout and tolerance | the run of 2026-12-20 in build/sim/tester_tt |

@@ -119,7 +119,10 @@ and offset.
 Every figure comes from the CI run of 2026-12-20: `bash .ci/run` on a clean clone
 of commit 18c6554, with the core and the interval gate as extracted layouts and
 rstmux, comp and the output buffers as schematics. The plots below were made from
-that run's folder. Worst means the corner nearest the limit.
+that run's folder. Worst means the corner nearest the limit. The README's results
+table holds the later CI run of fb6ffcf, on the repaired charge source, the lean
+netlists, the long RESET, VREF behind 100 ohm and the new whole-channel settings;
+this table and the plots have not been redone from it.
 
 | Row | Limit | Result (worst) | Corner | From |
 |---|---|---|---|---|
