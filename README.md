@@ -314,8 +314,8 @@ default). doc/datasheet.md is the datasheet.
 | analog/ | one hand-written SPICE subcircuit a block: runsrc, chgsrc, steer, core, rstmux, comp, gate, ctrl (the d_cosim wrapper) and the top level onarampstretch |
 | rtl/ | the controller (ctrl.sv), its d_cosim wrapper and the interval gate as kit cells (gate.sv) |
 | benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's own decks |
-| onarampstretch/ | Python: the error-and-noise model and its bench, channel and tester measurements, flow reports, the noise estimate, device tables, photon times and the datasheet plots |
-| layout/ | the drawing scripts of the core (core.py, steer.py, with devices.py and tracks.py) and of the gate (gate.py), and plot.py for the layout pictures |
+| onarampstretch/ | Python: the error-and-noise model and its bench, channel and tester measurements, flow reports, the noise estimate, device tables, photon times, the datasheet plots, the lean netlists of the drawn cells and the table of the one-conversion trials |
+| layout/ | the drawing scripts of the core (core.py, steer.py, with devices.py and tracks.py) and of the gate (gate.py), plot.py for the layout pictures, and magic.toml, which gives Magic's own extraction to the lean netlists |
 | flow/ | the controller's ORFS configuration, constraints, activity testbench and the flow script |
 | signoff/ | the sign-off configurations (onarampstretch.toml, core.toml, gate.toml), the locked limits and the pending list |
 | crossed/, tester/, accuracy/ | configurations run outside CI: the crossed corners, the production procedure and the one-conversion decks that chose the whole-channel tolerances |
