@@ -32,7 +32,6 @@ XMHP pre_p CMP hyst VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XM15 CMP outb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ drives the synchroniser's D input
 XM16 CMP outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
-
 * state clear: CMP held low while the reset switch is closed. CAP then sits at VREF, inside
 * the hysteresis, so an overflow or RST_N in mid-rundown left CMP high and the next charge
 * saw no comparator edge, whose kickback moved that rundown by 0.11 LSB (recovery bench).

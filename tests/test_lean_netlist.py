@@ -76,25 +76,28 @@ def test_source_and_drain_either_way_round_merge(tmp_path):
     assert "X11" not in devices(output) and "X12" not in devices(output)
 
 
-def test_model_without_mult_keeps_its_fingers(tmp_path, capsys):
-    source = tmp_path / "special.spice"
-    source.write_text("* special, extracted by Magic\n.subckt special A B C\n"
-                      "X0 A B C C sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n"
-                      "X1 C B A C sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends special\n")
-    assert lean_netlist.main([str(source), str(tmp_path / "out.spice"), "--library", str(LIBRARY)]) == 0
-    found = devices(tmp_path / "out.spice")
+def run_finger_pair(tmp_path, model, width):
+    """Two parallel fingers of one model, drawn either way round; exit code and output path."""
+    source = tmp_path / "pair.spice"
+    source.write_text(f"* pair, extracted by Magic\n.subckt pair A B C\nX0 A B C C {model} w={width} l=0.15\n"
+                      f"X1 C B A C {model} w={width} l=0.15\n.ends pair\n")
+    output = tmp_path / "out.spice"
+    return lean_netlist.main([str(source), str(output), "--library", str(LIBRARY)]), output
+
+
+def test_model_without_mult_keeps_its_fingers(tmp_path):
+    code, output = run_finger_pair(tmp_path, "sky130_fd_pr__special_nfet_01v8", 0.36)
+    assert code == 0
+    found = devices(output)
     assert set(found) == {"X0", "X1"} and not {"m", "mult"} & set(found["X0"][2])
-    assert "2 parallel fingers kept apart" in (tmp_path / "out.spice").read_text()
+    assert "2 parallel fingers kept apart" in output.read_text()
 
 
 def test_model_the_kit_lacks_fails(tmp_path, capsys):
-    source = tmp_path / "unknown.spice"
-    source.write_text("* unknown, extracted by Magic\n.subckt unknown A B C\n"
-                      "X0 A B C C sky130_fd_pr__nfet_nokit w=1 l=0.15\nX1 C B A C sky130_fd_pr__nfet_nokit w=1 l=0.15\n"
-                      ".ends unknown\n")
-    assert lean_netlist.main([str(source), str(tmp_path / "out.spice"), "--library", str(LIBRARY)]) == 1
+    code, output = run_finger_pair(tmp_path, "sky130_fd_pr__nfet_nokit", 1)
+    assert code == 1
     assert "no subcircuit sky130_fd_pr__nfet_nokit" in capsys.readouterr().err
-    assert not (tmp_path / "out.spice").exists()
+    assert not output.exists()
 
 
 def test_parallel_capacitors_summed(tmp_path):

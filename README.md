@@ -217,7 +217,7 @@ fingers become one finger taken m times with the kit's mult set to the same coun
 so that the corner shift and the mismatch are the fingers', and resistor segments
 and every capacitance stay as drawn. The core goes from 229 devices to 107 and the
 gate from 180 to 178, and the mirror bench gives Magic's figures exactly at tt and
-ss_cold. Every bench that holds the core (channel, latency, power, mirror, charge,
+ss_cold (`signoff sim` of the mirror bench on both netlists, 2026-12-20). Every bench that holds the core (channel, latency, power, mirror, charge,
 noise) runs on it. The loop bench has to open VGK inside the core, so it keeps the
 schematic blocks and repeats the wire loads of the extraction.
 
@@ -358,7 +358,7 @@ bench's five intervals) run at reltol 1e-3, a charge tolerance of 3e-13 and KLU,
 with time points forced from every photon through its stopping edge
 (benches/time_points.inc), and a clock source with no breakpoints. The loose
 tolerance alone moved the charge window through the gate's edges, and single
-rundowns by up to 5.4 ns. With the forced points every rundown of a one-conversion
+rundowns by up to 5.4 ns (one-conversion runs of 2026-12-20). With the forced points every rundown of a one-conversion
 deck stays within 0.1 ns of a reltol 1e-4 reference at tt and ss_cold, and the
 difference that the second-photon row judges within 0.014 ns of the reference's.
 doc/simulation_accuracy.md holds the table of settings tried and the levers. The

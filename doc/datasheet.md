@@ -69,7 +69,7 @@ synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
 Every bench drives VREF this way: a 0.5 V source behind 100 ohm, with 20 pF from
 the pin to VSS. Each reset shares CAP's charge with that capacitor, which then
 recovers through the source with a time constant of about 2.2 ns. Behind 200 ohm
-(4.3 ns) CAP took 15.6 to 16.8 ns to settle from the end of a normal rundown, past
+(4.3 ns) CAP took 15.6 to 16.8 ns (reset bench at the four corners, 2026-12-20) to settle from the end of a normal rundown, past
 the four RESET cycles, so a reference with a higher impedance or more decoupling
 settles more slowly than the figures below.
 
@@ -92,7 +92,8 @@ synchroniser, which the calibration removes with the gain.
 
 RESET closes the switch from CAP to VREF, and CAP must be back at VREF before the
 next photon opens it. After a normal rundown CAP is only a little below VREF: it
-runs down at 2.08 mV/ns through the comparator's delay (8.66 ns at ss_hot), up to
+runs down at 2.08 mV/ns through the comparator's delay (8.66 ns at ss_hot in the CI
+run of 18c6554), up to
 three clock cycles of synchroniser and latch, and about 2 ns from the latching
 edge to RST, which comes to about 47 mV. An overflow or RST_N can leave CAP
 anywhere up to the top of its 1.13 V swing, so the controller then keeps ARM low
