@@ -33,6 +33,9 @@ Xcore vdda 0 iref chg run cap vbn vbnc core
 Xreset vdda 0 cap vref rst test vbn atest rstmux
 Xcomp vdda 0 cap vref vbn cmp 0 comp
 
+* CMP held by a source, so the hysteresis is held for the comparator's noise run (set below)
+Vcmp_hold cmp 0 dc 0
+
 * loads
 Ccmp cmp 0 10f
 Catest atest 0 2p
@@ -78,11 +81,62 @@ set cap_f = $&cap_f
 alter lhold = 1f
 alter vchg = 0
 
-* comparator at its trip point, preamp output over the input
-alter vhold = 0.5
-noise v(xcomp.pre_p, xcomp.pre_n) vhold dec 20 1k 10g
-setplot previous
-wrdata noise_cmp.txt onoise_spectrum inoise_spectrum
+* comparator, taken at its decision node outb and referred to CAP. The preamp alone has a
+* gain of 0.99 (diode loads at the pair's gm), so its output noise out to 10 GHz is no
+* input figure. CMP is held high, as it is before the rundown's crossing: the hysteresis
+* current stays in pre_n and XMHP's gate stops feeding outb back, which would otherwise
+* close a loop of gain near one at the trip. CAP is set where outb sits at mid supply.
+alter vcmp_hold = $vdd_level
+op
+let vref_level = v(vref)
+set vref_level = $&vref_level
+let outb_mid = $vdd_level / 2
+set outb_mid = $&outb_mid
+
+* outb falls as CAP rises. Bisection over 30 mV either side of VREF, 17 halvings to
+* 0.5 uV, each an operating point (a DC sweep at that resolution took minutes).
+let bound = $vref_level - 0.03
+set low = $&bound
+let bound = $vref_level + 0.03
+set high = $&bound
+alter vhold = $low
+op
+let outb_low = v(xcomp.outb)
+set outb_low = $&outb_low
+alter vhold = $high
+op
+let outb_high = v(xcomp.outb)
+set outb_high = $&outb_high
+let bracketed = ($outb_low gt $outb_mid) & ($outb_high lt $outb_mid)
+if bracketed
+  let halvings = 0
+  set halvings = 0
+  while $halvings lt 17
+    let middle = ($low + $high) / 2
+    set middle = $&middle
+    alter vhold = $middle
+    op
+    let outb_now = v(xcomp.outb)
+    if outb_now gt $outb_mid
+      set low = $middle
+    else
+      set high = $middle
+    end
+    let halvings = $halvings + 1
+    set halvings = $&halvings
+  end
+  let trip = ($low + $high) / 2
+  set trip_v = $&trip
+  alter vhold = $trip_v
+  noise v(xcomp.outb) vhold dec 20 1k 10g
+  setplot previous
+  wrdata noise_cmp.txt onoise_spectrum inoise_spectrum
+  let cmp_trip_mv = ($trip_v - $vref_level) * 1e3
+  echo "cmp_trip_mv = $&cmp_trip_mv"
+else
+  echo "noise bench: outb did not cross mid supply within 30 mV of VREF"
+end
+alter vcmp_hold = 0
 
 * charge source at both ends of the charge swing
 alter vchg = $vdd_level

@@ -183,8 +183,8 @@ run or test that covers it. Later cases found by reading the plan are added at t
        switching, lean netlists of the drawn cells, the controller's pin outputs
        through their bridges alone, a model bench that runs one ngspice at a time
        and takes its charge every 250 ps.
-     - doc/simulation_accuracy.md (levers on the one-conversion deck); README,
-       Run times (the clean-clone CI run)
+     - doc/simulation_accuracy.md (levers on the one-conversion deck);
+       doc/verification.md, Run times (the clean-clone CI run)
    * - 18
      - On a fresh clone `make typ`, `make corners`, `make mc`, `make tester` and the
        model command stopped on a missing layout of the core, because only
@@ -193,7 +193,7 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - Every target that simulates depends on `rtl` and `lean`, which build the
        layouts, Magic's extraction and the lean netlists; the model command runs
        `make rtl lean` first.
-     - `make -n typ` in a fresh clone, 2026-12-20 (README, Run times)
+     - `make -n typ` in a fresh clone, 2026-12-20 (doc/verification.md, Run times)
    * - 19
      - The model command reran the model bench with its five intervals on
        transistors at both slow corners, although the code density needs only the
@@ -201,7 +201,7 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - medium
      - The command runs the block decks alone unless `--agreement` is given, and
        says which it ran.
-     - the model command on a fresh clone (README, Run times)
+     - the model command on a fresh clone (doc/verification.md, Run times)
    * - 20
      - The reset row was measured with 2 pF behind VREF's 200 ohm while every other
        deck had 20 pF. With 20 pF, CAP took 27 to 28 ns from 1.13 V, while RESET
@@ -266,3 +266,26 @@ run or test that covers it. Later cases found by reading the plan are added at t
        reference tolerances, because its photons follow BUSY and no time points
        can be placed ahead of them.
      - recovery bench (reset_recovery at ff_hot); accuracy/recovery.sh
+   * - 26
+     - The comparator's preamp has a gain of 0.99 (diode loads at the pair's gm),
+       so the noise estimate integrated the preamp's output alone out to 10 GHz
+       and read 0.69 mV rms, while the whole comparator gives about 0.3 mV.
+     - low
+     - The noise bench takes the comparator's noise at its decision node outb,
+       with CMP held high by a source so that the hysteresis stays in pre_n and
+       does not close a loop through XMHP, and CAP set where outb sits at mid
+       supply; the low-frequency gain refers it to CAP. The timing noise is still
+       an estimate from .noise. A preamp with gain is later work on noise.
+     - noise bench (timing_noise at tt, 27 and 85 C: 0.32 and 0.34 mV from the
+       comparator, 10.3 and 10.6 ps in all, signoff sim of 2026-12-20)
+   * - 27
+     - Comments and records that the last reading found stale: the power deck's
+       tolerance comment, the channel deck's claim of the loosest setting, CI
+       times of earlier runs, the model core deck's start-path figure, and the
+       schematic core's device count (112, not about 130).
+     - low
+     - Each corrected where it stands; the README keeps only the results table
+       written from the CI run, and the run times and other records are in
+       doc/verification.md with the run that made each.
+     - reading of benches/power.sp, benches/channel.sp, benches/model/core.sp,
+       doc/failures.md and the README

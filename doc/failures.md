@@ -131,7 +131,7 @@ layout/devices.py now refuses such a device rather than join only one side.
 The first mismatch run on the extracted core lost its first six samples to
 signoff's 30-minute limit on a run, with nine runs sharing eight cores. The
 extraction keeps every finger and every shorted dummy as a device (229 against
-about 130 in the schematic), which doubles the charge and channel benches' CPU
+112 in the schematic), which doubles the charge and channel benches' CPU
 time. The channel bench now has a 90-minute limit. The run itself is still about
 four times the plan's 8-minute budget, so the device count of the drawn core (fewer
 and wider fingers, fewer dummies) is where the time can be won back.
@@ -310,3 +310,13 @@ The latency bench's photon, placed on a clock edge, was then caught by that edge
 charged 4 ns: the latency read 141 ns there (CI runs of 55f29a3 and 2cf7397), and the
 row's worst came from the other two corners. The photon now crosses 0.1 ns after the
 clock source's edge, is missed by it at every corner, and charges 7.9 to 8 ns.
+
+## Noise bench's trip search took minutes
+
+The comparator's noise is now taken at its decision node at the trip, so the bench has
+to find the CAP level where outb sits at mid supply. A DC sweep of 30 mV either side of
+VREF in 20 uV steps found it (0.497 V at tt, 27 C), but each of its 3000 points is an
+operating point of the whole core and comparator, and the bench took 8 and 11 minutes
+against 8 to 10 s before (signoff sim at tt, 27 and 85 C, 2026-12-20). The bench now
+bisects with single operating points, 17 halvings to 0.5 uV, and gives the same noise
+(0.344 mV from the comparator, 10.591 ps at 85 C) in about 9 s a run.
