@@ -8,7 +8,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff clean
+.PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff results readme clean
 
 all: rtl layout lean
 
@@ -110,7 +110,22 @@ pytest:
 signoff: rtl lean
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: rtl layout pytest signoff
+# the results table of the last `make signoff`, from signoff's spec/table.md, spec/values.csv
+# and every configuration's report.json; `make readme RUN_NAME="CI run of abc1234, 2026-12-21"`
+# writes it into the README and the datasheet
+RUN_NAME ?= run in build/signoff
+RESULTS = $(PYTHON) -m onarampstretch.results_table --config $(CONFIG) --folder build/signoff/onarampstretch \
+	  $(foreach config,$(filter-out $(CONFIG),$(CONFIGS)),--verdict build/signoff/$(basename $(notdir $(config)))) \
+	  --codes --run "$(RUN_NAME)"
+
+results:
+	$(RESULTS) > build/results.md
+	cat build/results.md
+
+readme:
+	$(RESULTS) --write README.md --write doc/datasheet.md
+
+test: rtl layout pytest signoff results
 
 clean:
 	rm -rf build

@@ -75,7 +75,7 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - medium
      - The model bench reruns only the five intervals, and each bench has a CPU
        budget on one thread.
-     - model bench (five intervals only), CPU times in the README
+     - model bench (five intervals only), CPU times in doc/verification.md
    * - 8
      - The drawn core's DRC and LVS were thought unjudgeable with only a models
        configuration locked.
@@ -131,14 +131,14 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - low
      - The four runs go side by side, one ngspice thread each, and ``make mc``
        runs its eight samples the same way.
-     - ``make corners`` and ``make mc`` (run times in the README)
+     - ``make corners`` and ``make mc`` (run times in doc/verification.md)
    * - 13
      - The README gave 7.6 minutes for the whole run, read from a working tree. A
        clean clone with an empty HOME took 12.0 minutes of wall time and 57
        CPU-minutes on eight cores.
      - low
-     - Every time in the README names the run that made it.
-     - README, run times
+     - Every time in the README and doc/verification.md names the run that made it.
+     - doc/verification.md, Run times
    * - 14
      - The model took its gain from the mirror's DC ratio, 32.03 to 32.06 over the
        corners. The code step of 125.9 to 127.6 ps implies a transient ratio of

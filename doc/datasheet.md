@@ -92,8 +92,8 @@ synchroniser, which the calibration removes with the gain.
 
 RESET closes the switch from CAP to VREF, and CAP must be back at VREF before the
 next photon opens it. After a normal rundown CAP is only a little below VREF: it
-runs down at 2.08 mV/ns through the comparator's delay (8.66 ns at ss_hot in the CI
-run of 18c6554), up to
+runs down at 2.08 mV/ns through the comparator's delay (comparator_delay under
+Results), up to
 three clock cycles of synchroniser and latch, and about 2 ns from the latching
 edge to RST, which comes to about 47 mV. An overflow or RST_N can leave CAP
 anywhere up to the top of its 1.13 V swing, so the controller then keeps ARM low
@@ -117,75 +117,18 @@ and offset.
 
 ## Results
 
-Every figure comes from the CI run of 2026-12-20: `bash .ci/run` on a clean clone
-of commit 18c6554, with the core and the interval gate as extracted layouts and
-rstmux, comp and the output buffers as schematics. The plots below were made from
-that run's folder. Worst means the corner nearest the limit. The README's results
-table holds the later CI run of fb6ffcf, on the repaired charge source, the lean
-netlists, the long RESET, VREF behind 100 ohm and the new whole-channel settings;
-this table and the plots have not been redone from it.
+<!-- results table: written by `make readme` (onarampstretch/results_table.py) from the run's spec/table.md, spec/values.csv and report.json; not typed -->
+<!-- end of results table -->
 
-| Row | Limit | Result (worst) | Corner | From |
-|---|---|---|---|---|
-| Five valid, rising codes (function) | 5 | 5 | every corner | extracted core and gate |
-| Code step before calibration | 112.5 to 137.5 ps | 126.1 to 128.5 ps | ss_cold | extracted core and gate |
-| Error after two-point calibration | at most 1 LSB | 0.175 to 0.625 LSB | tt | extracted core and gate |
-| Ratio sigma under mismatch | at most 1.5 % | 0.86 % | tt, 30 samples | extracted core |
-| Latency, 8 ns interval | at most 320 ns | 273.2 ns | tt | extracted core and gate |
-| Timing noise | at most 40 ps (stretch 20) | 14.8 ps | tt, 85 C | extracted core, estimate from .noise |
-| Analog power, 1 MS/s | at most 1.6 mW | 0.359 mW | tt | extracted core and gate |
-| Controller power, 1 MS/s | at most 1.6 mW | 0.739 mW | tt | routed netlist |
-| Total power (goal) | at most 1.6 mW | 1.098 mW | tt | analog plus controller |
-| INL, 100000 arrivals | at most 1 LSB | 0.074 LSB | ss_cold | model |
-| DNL, 100000 arrivals (stretch) | at most 0.3 LSB | 0.072 LSB | ss_cold | model |
-| Model against transistors | at most 1 LSB | 1 LSB (0 at the other corners) | tt | model and extracted core and gate |
-| Phase margin of A1 | at least 60 deg | 83.6 deg | ss_cold | schematic blocks, extracted loads |
-| Controller bench and reset test | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus |
-| Routing, DRC and antenna violations | 0 | 0 | | routed controller |
-| Setup and hold slack, 5 % derate | at least 0 | 0.247 ns, 0.210 ns | slow, fast | routed controller |
-| Capture offset (own row) | 0 to 0.15 ns | 0.025 to 0.065 ns | ff_hot | extracted gate, from its pins |
-| Charge residual, core alone (own row) | at most 1 fC | 0.235 fC | ss_hot | extracted core |
-| Idle leakage into CAP (own row) | at most 2 nA | 0.014 nA | ff_hot | extracted core |
-| Second photon (own row) | at most 0.1 LSB | 0.026 LSB | ss_hot | extracted core and gate |
-| Comparator delay (own row) | at most 15 ns | 8.66 ns | ss_hot | schematic |
-| Comparator hysteresis (own row) | at least 5 mV | 10.7 mV | ss_cold | schematic |
-| Reset settling (own row) | at most 12 ns | 8.62 ns | ss_hot | schematic |
-| Follower error (own row) | at most 2 mV | 0.33 mV | ss_cold | schematic |
+Every row is judged at every corner of Operating conditions unless its Where
+column names fewer, with the core and the interval gate as lean netlists of their
+extracted layouts and rstmux, comp and the output buffers as schematics. Worst is
+the case nearest the limit. The raw codes carry the comparator's and the
+synchroniser's offset, which the two-point calibration removes with the gain.
 
-The raw codes of the five intervals (4.2, 5.1, 6.0, 6.9 and 7.8 ns) were 33 40 47 55
-62 at tt and 33 40 47 54 61 at ss_cold. Every row was met at every corner, and the
-verdict of the run was SIGNOFF PASS.
-
-### Reset since that run
-
-The comparator and reset benches have since moved to the VREF network of
-Operating conditions (the reset bench had 2 pF at VREF, the comparator bench
-1 kohm and none). The reset bench now starts CAP 55 mV below VREF, past the worst
-end of a normal rundown, and also from 1.13 V, and a recovery bench runs three
-conversions of the whole channel around an RST_N pulse. The reset figures below
-come from `signoff sim signoff/onarampstretch.toml reset` at the four corners on
-2026-12-20, with VREF behind 100 ohm, rstmux and comp as schematics. The
-comparator figures come from the comp bench of the same day behind 200 ohm, and
-the recovery bench has not been run since its tolerances changed; the next CI run
-gives both.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Reset settling from a normal rundown | at most 12 ns | 8.46 ns | 8.30 ns | 8.46 ns | 8.83 ns |
-| Reset settling from 1.13 V (own row) | at most 36 ns | 14.34 ns | 14.32 ns | 14.47 ns | 14.71 ns |
-| Comparator delay (200 ohm) | at most 15 ns | 7.25 ns | 8.05 ns | 8.66 ns | 6.79 ns |
-| Comparator hysteresis (200 ohm) | at least 5 mV | 11.5 mV | 10.7 mV | 13.0 mV | 13.2 mV |
-| Follower error | at most 2 mV | 0.19 mV | 0.33 mV | 0.08 mV | 0.33 mV |
-
-In the recovery bench RST_N falls with CAP near 0.8 V, and the photon of the next
-conversion reaches its pin 0.6 ns after the gate re-arms. Its rundown is compared
-with that of a conversion after a normal rundown, at ff_hot, where CAP settles
-slowest from the top of its swing.
-
-The production procedure (`make tester`, run of 2026-12-20 at tt on an earlier gate
-layout and a looser charge tolerance, not repeated since) read 24 conversions back
-through TDO with no mismatch against CODE and measured a gain of 7.751 codes/ns
-(129.0 ps a code) and an offset of 1.398 codes.
+Mismatch over eight fixed seeds, the production procedure on transistors and the
+crossed corners are recorded in the verification records (verification.md), each
+with its run.
 
 ## Curves
 
@@ -206,7 +149,7 @@ DNL and INL of 100000 uniform arrivals on the model at the slow corners.
 
 ![INL and DNL](plots/model_inl_dnl.png)
 
-The drawn core (150.4 by 166.9 um) and the interval gate (73.1 by 10.3 um).
+The drawn core (151.4 by 166.9 um) and the interval gate (73.1 by 10.3 um).
 
 ![Core layout](plots/core_layout.png)
 
@@ -224,8 +167,8 @@ These are known and measured, and stay in the design as it stands:
   flip-flop, so it can glitch at a state change. It sets the controller's worst
   setup slack.
 - The timing noise is an estimate from .noise on the capacitor, the sources and the
-  comparator, because ngspice has no periodic noise analysis and its devices are
-  silent in a transient.
+  comparator, the last taken at its decision node with its hysteresis held, because
+  ngspice has no periodic noise analysis and its devices are silent in a transient.
 - The whole-channel benches run at reltol 1e-3 and a charge tolerance of 3e-13,
   with time points forced through the gate's switching after every photon and
   stopping edge. On one-conversion decks at tt and ss_cold this holds every rundown

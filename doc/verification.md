@@ -1,0 +1,188 @@
+# Verification records
+
+The README's results table is the sign-off of one CI run. This document keeps what
+that table does not: the planted faults, the figures that sit close to their limits,
+the runs made outside CI (mismatch, the production test, the crossed corners), the
+layout and its extraction, the whole-channel simulation settings and the run times.
+Each figure names the run that made it.
+
+## Planted faults
+
+FAULTS_PLACEHOLDER
+
+## Close to the limits
+
+- model_agreement reads 1 LSB, at its limit, at tt, ss_cold and ss_hot in the CI run
+  of fb6ffcf: there the model's trip comes 0.35 LSB off the transistors', so an
+  interval near a code edge rounds the other way.
+- ratio_sigma is 1.42 % (limit 1.5 %) from the 30 fixed samples in the CI run of
+  fb6ffcf. 100 samples at tt gave 1.29 % on the lean netlist and 1.15 % on Magic's
+  extraction (`signoff sim` with --samples 100, 2026-12-20), which differ by 1.6
+  times the spread of such an estimate.
+- idle_leakage is mostly ngspice's gmin of 1 pA/V a device into CAP.
+- The ideal-quantiser case of the calibration (gain within 10 %, every phase) gives
+  0.675 LSB at worst, against the 0.66 LSB that the design review allots it. That
+  test stays in tests/test_measure.py as a strict expected failure and is listed in
+  signoff/pending.
+
+## Mismatch
+
+`make mc` runs the whole channel at tt on the lean netlists of the drawn core and
+gate over eight mismatch samples with the fixed seeds 1 to 8, and prints each
+sample's figures from its own run log. The table is the run of 2026-12-20 (23:02 to
+23:32 UTC, build/sim/mc, four runs at a time beside other work on eight cores, about
+10 minutes a run) on the circuit and channel deck of commit 6355d0d, which are those
+of this release.
+
+| Sample | 4.2 ns | 5.1 ns | 6.0 ns | 6.9 ns | 7.8 ns | Code step (ps) | Calibrated error (LSB) | Second photon (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 34 | 41 | 48 | 55 | 62 | 126.36 | 0.375 | 0.0068 |
+| 1 | 34 | 41 | 48 | 55 | 62 | 127.05 | 0.375 | 0.0035 |
+| 2 | 35 | 42 | 50 | 57 | 64 | 125.93 | 0.5 | 0.0020 |
+| 3 | 34 | 41 | 48 | 55 | 62 | 127.52 | 0.1 | 0.0028 |
+| 4 | 36 | 43 | 50 | 57 | 65 | 125.08 | 0.45 | 0.0055 |
+| 5 | 35 | 42 | 49 | 56 | 63 | 127.85 | 0.425 | 0.0068 |
+| 6 | 35 | 42 | 50 | 57 | 64 | 125.06 | 0.5 | 0.0060 |
+| 7 | 32 | 39 | 47 | 54 | 61 | 126.13 | 0.5 | 0.0048 |
+| 8 | 34 | 42 | 49 | 56 | 63 | 127.17 | 0.55 | 0.0030 |
+
+Every sample gives five valid, rising codes. The code step spreads over 125.06 to
+127.85 ps (sigma 1.08 ps over the eight samples, 0.86 %), inside 112.5 to 137.5 ps,
+and the calibrated error stays at or below 0.55 LSB against 1 LSB. The raw codes
+move by up to two either way (the calibration offset spreads over -0.875 to 2.25
+codes), which the two-point calibration removes. The second photon moved the
+rundown by at most 0.0068 LSB in any sample and changed no code.
+
+## Production test
+
+`make tester` runs the whole channel in test mode at tt on the lean netlists of the
+drawn core and gate, in six decks (tester/tester.toml, outside CI), then reads the
+records with onarampstretch/tester.py. Four TSTART edges about each of 4.5 and
+7.5 ns before the stopping edge give gain and offset, ATEST is read at the end of
+each hold, and TDO is sampled on the seven clock edges after VALID and compared
+with CODE. Sixteen conversions at fixed-seed random delays make a short code
+density on transistors, and the full code density of 100000 arrivals runs on the
+model with the measured gain and offset.
+
+The run of 2026-12-20 (23:05 to 23:13 UTC, build/sim/tester_tt, three decks at a
+time, 3.2 to 4.3 minutes a deck) was made on the circuit and decks of commit
+6355d0d, at the whole-channel settings. Its model part was run again on the noise
+bench of this release: the model bench at tt (`make tester` builds its parameters
+with `python -m onarampstretch.model --corner tt --events 100000`), then
+`python -m onarampstretch.tester build/sim/tester_tt --model-params ...`, 2026-12-20
+23:34 UTC.
+
+| Figure | Result |
+|---|---|
+| conversions, TDO against CODE | 24, no mismatch, HOLD high at every STOP (hold at least 113.0 ns), no overflow |
+| calibration codes, 4.5 ns and 7.5 ns | 37 36 36 36 and 60 60 60 60 |
+| gain and offset | 7.917 codes/ns (126.3 ps a code), 0.536 codes |
+| ATEST at the end of the hold, 4.5 ns and 7.5 ns | 0.642 V and 0.790 V on average, 49.2 mV/ns against CAP's 58.3 |
+| short code density, 16 conversions | codes 34 to 58, worst calibrated error 0.565 LSB |
+| model with that gain and offset, timing noise 10.3 ps | INL 0.054 LSB, DNL 0.044 LSB, calibrated error 0.554 LSB |
+
+ATEST follows CAP with the native follower's offset (129 mV below CAP) into the
+tester's 2 pF, and was still moving by 1.7 mV over the last 40 ns of a 110 ns hold,
+so a tester should hold TSTART high for a few hundred nanoseconds before it reads.
+The follower's linearity is the reset bench's follower_error row.
+
+The earlier run of this procedure (2026-12-20, on an earlier gate layout and a
+charge tolerance of 1e-13) read 129.0 ps a code and a worst calibrated error of
+0.70 LSB on the short code density; that tolerance moved single rundowns by up to
+2.8 ns, which this run no longer carries.
+
+## Crossed corners
+
+The locked corners tie each process corner to one supply, temperature and passives
+corner. Five crossings inside the specification's ranges (slow and cold at 1.71 V,
+fast and hot at 1.71 V, fast and cold at 1.89 V, slow against high passives, fast
+against low passives) were run outside CI from crossed/crossed.toml: every short
+bench at each crossing, and the whole channel at the two tightest ones. Every row
+held, on the schematic. doc/crossed_corners.md is the record, with its figures,
+commands and runs. Those runs are of 2026-12-20 on commits 0f5a73d and ff0515d,
+before the core was drawn in full, A1 was resized, the VREF network was set to
+100 ohm and the comparator's noise was taken at its decision node; they have not
+been repeated on this release.
+
+Three figures moved past the locked corners' range there: VGK fell to 0.41 V (slow,
+high passives) and rose to 1.00 V (fast, low passives) with the phase margin still
+84 deg, and reset settling grew to 9.9 ns against its 12 ns row.
+
+## Layout and extraction
+
+The core (runsrc, chgsrc, steer and the MIM capacitor) is drawn by layout/core.py
+and layout/steer.py with gdstk. Device bodies come from Magic's sky130 device
+procedures, generated once for each size into build/layout/devices, and the switch
+drivers of steer are kit cells referenced from the kit's GDS. The scripts only
+place and wire: devices sit in rows, met2 tracks run in the channels between rows,
+each net has one met3 spine, and CAP runs on met4 to the MIM top plate. `make
+layout` rebuilds the GDS in build/.
+
+| Devices | Drawn as |
+|---|---|
+| MPC (8 units) and MPD | 3 by 3 array of W 60 L 4 units with MPD at the centre, a ring of dummies, an n-tap ring to VDDA |
+| MND (4), MNL (4) and MNC | one row D L D L C L D L D with a dummy at each end, in a p-tap ring to VSS with the other W 8 L 4 units |
+| MPK and MPKD, MPS and MPSD, MNK and MNKD, MNS and MNSD | side by side in steer, the CAP side to the north |
+| switch drivers (15 kit cells) | one row along the south edge of steer, away from CAP |
+| MIM capacitor | above steer and 25 um from its driver row, CAP about 10 um of met3 and met4 |
+
+The core is 151.4 by 166.9 um (25,264 um2, core.area_um2 of signoff/core.toml).
+signoff/core.toml judges it on its own: DRC in the kit's KLayout deck and Magic's
+full rules, an LVS match of its 112 schematic devices, and the charge row on its
+lean netlist at the four corners. A planted slip (the CAP riser with no via to the
+MIM run) must fail its LVS.
+
+The interval gate is drawn by layout/gate.py: fourteen kit cells in one row with a
+fill site between neighbours, and a met3 track for each net in a channel above the
+row, reached by met2 risers. CLK has the lowest track with an empty one above it,
+and the start path's nets have their own tracks one empty track above the rest, so
+that the clock and the replica couple 1.3 fF into the start path in all. The gate
+is 73.1 by 10.3 um. signoff/gate.toml judges it alone: DRC, LVS, and the capture
+offset on its lean netlist from the PHOTON and CLK pins at the four corners.
+
+Every configuration simulates lean netlists of the drawn core and gate, which `make
+lean` writes with onarampstretch/lean_netlist.py from Magic's flat extraction and
+which signoff takes through the cells' `extracted` key. Shorted dummies are dropped,
+parallel fingers become one finger taken m times with the kit's mult set to the same
+count, so that the corner shift and the mismatch are the fingers', and resistor
+segments and every capacitance stay as drawn. The core goes from 229 devices to 107
+and the gate from 180 to 178, and the mirror bench gives Magic's figures exactly at
+tt and ss_cold (`signoff sim` of the mirror bench on both netlists, 2026-12-20). The
+loop bench has to open VGK inside the core, so it keeps the schematic blocks and
+repeats the wire loads of the extraction.
+
+The wire loads of the drawn core's main nets, summed over every capacitor on the
+net in Magic's extraction of this release's layout (build/magic/core.spice from
+`make lean`, 2026-12-20), against the schematic's estimates before the core was
+drawn:
+
+| Net | Extracted (fF) | Estimated before (fF) |
+|---|---|---|
+| S | 128.8 | 20 |
+| LEG | 194.9 | 40 |
+| VGK | 84.4 | 15 |
+| VBNC | 82.9 | 30 |
+| SN | 26.1 | 10 |
+| CAP (besides the MIM) | 83.2 | 15 |
+
+Most of CAP's is the met4 top plate over the met3 bottom plate (69.7 fF to VSS),
+which Magic counts beside the MIM device.
+
+## Whole-channel simulation settings
+
+The whole-channel decks (channel, latency, power, tester, and the model bench's five
+intervals) run at reltol 1e-3, a charge tolerance of 3e-13 and KLU, with time points
+forced from every photon through 1.7 ns after its stopping edge
+(benches/time_points.inc) and a clock source with no breakpoints. The loose
+tolerance alone moved the charge window through the gate's edges, and single
+rundowns by up to 5.4 ns. With the forced points every rundown of a one-conversion
+deck stays within 0.094 ns of a reltol 1e-4 reference at tt and ss_cold, and the
+difference that the second-photon row judges within 0.014 ns of the reference's.
+The recovery bench's photons follow BUSY, so no points can be placed ahead of them,
+and it runs at reltol 1e-4. The block benches keep reltol 1e-4 and the default
+charge tolerance. doc/simulation_accuracy.md holds the method, the table of
+settings tried and the levers, with the commands that reproduce them.
+
+## Run times
+
+RUNTIMES_PLACEHOLDER
