@@ -17,6 +17,7 @@ import csv
 import json
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -104,10 +105,11 @@ def read_rows(config, root="."):
 
 
 def _cells(line):
+    """The cells of a markdown table line; a pipe inside a cell is written as \\|."""
     line = line.strip()
-    if not (line.startswith("|") and line.endswith("|")):
+    if not (line.startswith("|") and line.endswith("|")) or line.endswith("\\|"):
         raise ResultsError(f"not a table line: {line!r}")
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def read_table(path):
@@ -186,6 +188,10 @@ def results(config, folder, root="."):
         if line["Row"] not in names:
             raise ResultsError(f"table row {line['Row']!r} is no row of {config}")
         name = names[line["Row"]]
+        if not line["Worst"] and name not in values:
+            # a row that no run measured: signoff's status says so, and the table keeps it
+            rows.append({"name": name, "cases": 0, **line})
+            continue
         if name not in values:
             raise ResultsError(f"row {name} has no values in values.csv")
         worst = _number(line["Worst"], f"worst of {name}")
@@ -205,9 +211,11 @@ def markdown(rows, verdicts, run, codes=()):
              "|---|---|---|---|---|---|---|"]
     for row in rows:
         unit = f" {row['Unit']}" if row["Unit"] else ""
-        spread = f"{row['Least']} to {row['Greatest']}{unit}"
-        lines.append(f"| {row['name']} | {row['Limit']}{unit} | {row['Worst']}{unit} | {row['Where']} "
-                     f"| {spread} | {row['cases']} | {row['Status']} |")
+        worst = f"{row['Worst']}{unit}" if row["cases"] else "none"
+        spread = f"{row['Least']} to {row['Greatest']}{unit}" if row["cases"] else ""
+        status = row["Status"].replace("|", "\\|")
+        lines.append(f"| {row['name']} | {row['Limit']}{unit} | {worst} | {row['Where']} "
+                     f"| {spread} | {row['cases']} | {status} |")
     if codes:
         intervals = codes[0][1]
         if any(found != intervals for _, found, _ in codes):

@@ -145,3 +145,32 @@ def test_channel_log_with_a_garbled_record_fails(tmp_path):
     path.write_text(path.read_text().replace("code 48 overflow 0\nconversion 11", "code 4x8 overflow 0\nconversion 11"))
     with pytest.raises(rt.ResultsError, match="channel at tt"):
         rt.corner_codes(CASE / "config.toml", folder, root=CASES)
+
+
+def test_row_that_no_run_measured_is_kept_with_its_status(tmp_path):
+    # signoff writes empty worst, where and range cells for a row with no values
+    folder = run_copy(tmp_path)
+    path = folder / "spec" / "table.md"
+    path.write_text(path.read_text().replace(
+        "| at most 20 | 10.591 | ps | tt temp=85.0 | 10.309 | 10.591 | met on the schematic (stretch) |",
+        "| at most 20 |  | ps |  |  |  | not measured (stretch) |"))
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("timing_noise_stretch,")))
+    rows = table(folder)
+    assert rows[1]["cases"] == 0
+    assert "| timing_noise_stretch | at most 20 ps | none |  |  | 0 | not measured (stretch) |" in rt.markdown(rows, [], "CI run")
+
+
+def test_empty_worst_of_a_row_with_values_fails(tmp_path):
+    folder = run_copy(tmp_path)
+    path = folder / "spec" / "table.md"
+    path.write_text(path.read_text().replace("| at most 20 | 10.591 |", "| at most 20 |  |"))
+    with pytest.raises(rt.ResultsError, match="worst of timing_noise_stretch"):
+        table(folder)
+
+
+def test_pipe_inside_a_cell_is_read_as_text():
+    assert rt._cells(r"| a \| b | c |") == ["a | b", "c"]
+    with pytest.raises(rt.ResultsError):
+        rt._cells("| a | b")
