@@ -210,7 +210,8 @@ def markdown(rows, verdicts, run, codes=()):
              "| Row | Limit | Worst | Where | Range over its cases | Cases | Status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
-        unit = f" {row['Unit']}" if row["Unit"] else ""
+        # signoff writes "1" for a ratio, which reads better with no unit at all
+        unit = f" {row['Unit']}" if row["Unit"] not in ("", "1") else ""
         worst = f"{row['Worst']}{unit}" if row["cases"] else "none"
         spread = f"{row['Least']} to {row['Greatest']}{unit}" if row["cases"] else ""
         status = row["Status"].replace("|", "\\|")

@@ -174,3 +174,12 @@ def test_pipe_inside_a_cell_is_read_as_text():
     assert rt._cells(r"| a \| b | c |") == ["a | b", "c"]
     with pytest.raises(rt.ResultsError):
         rt._cells("| a | b")
+
+
+def test_ratio_unit_is_left_out(tmp_path):
+    folder = run_copy(tmp_path)
+    for name in ("table.md", "values.csv"):
+        path = folder / "spec" / name
+        path.write_text(path.read_text().replace("| ps |", "| 1 |").replace(",ps,", ",1,"))
+    text = rt.markdown(table(folder), [], "CI run")
+    assert "| timing_noise | at most 40 | 10.591 | tt temp=85.0 | 10.309 to 10.591 | 2 |" in text

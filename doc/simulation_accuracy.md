@@ -105,7 +105,25 @@ charge_points from every photon (or TSTART edge) through its stopping edge and
 time_points at a second photon in RUNDOWN. The power deck keeps the tolerances without the
 points, because its figure is an average over 2 us. The recovery deck's photons follow
 BUSY, so no points can be placed ahead of them; accuracy/recovery.sh runs it as CI does
-and again at the reference tolerances, and its two figures are compared below.
+and again at the reference tolerances, and its figures are compared below.
+
+## Recovery deck
+
+reset_recovery at ff_hot, the rundown move of the conversion after RST_N against the
+one after a normal rundown (limit 0.1 LSB):
+
+| Setting | reset_recovery (LSB) | CPU | Run |
+|---|---|---|---|
+| channel tolerances, no forced points | 0.063 | | accuracy/recovery.sh, 2026-12-20 |
+| reltol 1e-4, default charge tolerance (CI) | 0.0531 | 551 s beside seven other runs | CI run of ce75bca |
+| reltol 1e-4 with KLU | 0.0751 | 390 s alone | `signoff sim ... recovery --corner ff_hot`, 2026-12-20 |
+
+KLU, which gives the same waveforms as the default solver in the model's core deck,
+moved this figure by 0.022 LSB (88 ps of rundown difference) at the same tolerances,
+so the figure carries about 0.02 LSB of numerical uncertainty even at reltol 1e-4.
+Both readings meet the row. The deck stays on the default solver, with which the
+reference tolerances were taken, and the uncertainty is written beside the row's
+figure here rather than tuned away.
 
 ## Levers
 

@@ -8,15 +8,27 @@ Each figure names the run that made it.
 
 ## Planted faults
 
-FAULTS_PLACEHOLDER
+Every configuration plants faults as patches that signoff applies to a copy of the
+project (tests/faults/), and each must fail the row or check it names. In the CI run
+of ce75bca (2026-12-20) all four were caught:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| cap_via_missing: the CAP riser with no via to the MIM run | core | LVS: 56 nets in the layout against 55 in the schematic, CAP split |
+| comp_hysteresis_lost: both hysteresis switches on one gate net | onarampstretch | comparator_hysteresis: 0.85 to 1.00 mV against at least 5, at all four corners |
+| latch_first_stage: the controller latches CMP from the first synchroniser stage | onarampstretch | logic_bench: 1084 failures against 0 |
+| cmp_load_unit: the CMP route's load typed as 15p in place of 15f | onarampstretch | model_agreement: 11 to 15 LSB against at most 1, at all four corners, because the model's block decks load CMP with their own 15 fF |
+
+signoff/gate.toml lists no fault of its own; the gate's faults are the channel's.
 
 ## Close to the limits
 
-- model_agreement reads 1 LSB, at its limit, at tt, ss_cold and ss_hot in the CI run
-  of fb6ffcf: there the model's trip comes 0.35 LSB off the transistors', so an
-  interval near a code edge rounds the other way.
+- model_agreement reads 1 LSB, at its limit, in the CI run of ce75bca (0 to 1 LSB over
+  the four corners; at tt, ss_cold and ss_hot in the CI run of fb6ffcf). There the
+  model's trip comes 0.35 LSB off the transistors', so an interval near a code edge
+  rounds the other way.
 - ratio_sigma is 1.42 % (limit 1.5 %) from the 30 fixed samples in the CI run of
-  fb6ffcf. 100 samples at tt gave 1.29 % on the lean netlist and 1.15 % on Magic's
+  ce75bca. 100 samples at tt gave 1.29 % on the lean netlist and 1.15 % on Magic's
   extraction (`signoff sim` with --samples 100, 2026-12-20), which differ by 1.6
   times the spread of such an estimate.
 - idle_leakage is mostly ngspice's gmin of 1 pA/V a device into CAP.
@@ -185,4 +197,33 @@ settings tried and the levers, with the commands that reproduce them.
 
 ## Run times
 
-RUNTIMES_PLACEHOLDER
+The CI run of ce75bca (`/usr/bin/time -v` around `.ci/run` in a clean clone with an
+empty HOME, 2026-12-20, nothing else running) took **29.4 minutes of wall time and
+117.8 CPU-minutes** on eight cores, against the aims of 27 minutes and 130
+CPU-minutes. The same decks ran about a fifth slower than in the CI run of 6355d0d a
+session earlier (22.8 minutes, 96.4 CPU-minutes): the channel bench, byte for byte the
+same deck and netlist, took 520 to 558 s a corner against 7.3 to 7.8 minutes, and the
+model bench 5.26 to 5.71 CPU-minutes against 4.56 to 4.77, of which the noise deck's
+trip search adds a few seconds.
+
+| Run | Time | Where it was read |
+|---|---|---|
+| CI run of ce75bca, whole | 29.4 min wall, 117.8 CPU-min | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME |
+| its builds, pytest, core.toml and gate.toml | 2.5 min to the gate's verdict | file times of the run |
+| its onarampstretch.toml benches, and its faults | 972 s and 639 s | report.json |
+| channel bench, each corner | 520 to 558 s on one thread | run.sp and run.log times of that run |
+| recovery bench, ff_hot | 551 s on one thread, at reltol 1e-4; it started 6.9 min into the benches, once the model bench's slow corners ended | the same |
+| model bench, each corner | 5.26 to 5.71 CPU-min | the bench's own cpu_minutes in that run |
+| the model-row fault | two rounds of two model-bench runs on the two cores that signoff gives a fault, about 10.5 min | file times of that run |
+| latency, each corner; power; noise, each run | 51 to 54 s; 206 s; 7 to 8 s | run.sp and run.log times of that run |
+| flow | 4.1 min wall | command.log times of that run |
+| CI run of 6355d0d, whole (previous session) | 22.8 min wall, 96.4 CPU-min | `/usr/bin/time` around `.ci/run`, clean clone, empty HOME |
+| CI run of fb6ffcf, whole | 23.9 min wall, 99.4 CPU-min | the same |
+| `make mc`, this release | 30 min wall for nine runs, four at a time beside other work on eight cores, about 10 min a run | run.sp and run.log times in build/sim/mc, 2026-12-20 |
+| `make tester`, this release | 3.2 to 4.3 min a deck, 7.5 min wall for six decks three at a time | run.sp and run.log times in build/sim/tester_tt, 2026-12-20 |
+| noise bench with the trip search, alone | 12.8 s wall for its two runs side by side | `time signoff sim ... noise --corner tt -j 2`, 2026-12-20 |
+| model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the noise deck's trip search |
+| one conversion, chosen setting and reference | 28 to 39 s and 185 to 280 s | doc/simulation_accuracy.md |
+
+A two-core machine needs about half the CPU-minutes in wall time, about an hour,
+inside CI's two hours.
