@@ -88,13 +88,17 @@ capacitor) and the interval gate are simulated as lean netlists of their extract
 layouts; rstmux, comp and the kit buffers are schematics, and signoff marks a row
 "on the schematic" whenever any cell of its bench is one. signoff/core.toml and
 signoff/gate.toml judge the drawn core and gate alone (DRC, LVS and their rows),
-and every configuration plants faults that its checks must catch.
+and signoff/core.toml and signoff/onarampstretch.toml plant faults that their
+checks must catch.
 
 doc/verification.md holds the verification records: the planted faults, the
-figures that sit close to their limits, mismatch (`make mc`), the production test
-(`make tester`), the crossed corners, the layout and its extraction, the
-whole-channel simulation settings and the run times. doc/datasheet.md is the
-datasheet, with the pins, operating conditions and curves.
+figures that sit close to their limits, mismatch, the production test, the crossed
+corners, the layout and its extraction, the whole-channel simulation settings and
+the run times. Its mismatch record is the `make mc` run of 2026-12-20 (eight fixed
+seeds at tt: code step 125.06 to 127.85 ps, calibrated error at most 0.55 LSB) and
+its production-test record the `make tester` run of 2026-12-20 (24 conversions with
+TDO equal to CODE, 126.3 ps a code), both on the circuit of this release.
+doc/datasheet.md is the datasheet, with the pins, operating conditions and curves.
 
 ## Design
 

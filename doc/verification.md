@@ -8,9 +8,9 @@ Each figure names the run that made it.
 
 ## Planted faults
 
-Every configuration plants faults as patches that signoff applies to a copy of the
-project (tests/faults/), and each must fail the row or check it names. In the CI run
-of ce75bca (2026-12-20) all four were caught:
+signoff/core.toml and signoff/onarampstretch.toml plant faults as patches that
+signoff applies to a copy of the project (tests/faults/), and each must fail the row
+or check it names. In the CI run of ce75bca (2026-12-20) all four were caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
@@ -19,7 +19,11 @@ of ce75bca (2026-12-20) all four were caught:
 | latch_first_stage: the controller latches CMP from the first synchroniser stage | onarampstretch | logic_bench: 1084 failures against 0 |
 | cmp_load_unit: the CMP route's load typed as 15p in place of 15f | onarampstretch | model_agreement: 11 to 15 LSB against at most 1, at all four corners, because the model's block decks load CMP with their own 15 fF |
 
-signoff/gate.toml lists no fault of its own; the gate's faults are the channel's.
+signoff/gate.toml lists no fault, and no planted fault is in the gate.
+tests/faults/comp_inputs_swapped.patch, the first try at a model-row fault, is kept
+as a record and listed in no configuration: with the comparator's inputs swapped
+every conversion ran to OVF and the model bench stopped, which signoff counts as a
+crash and not a catch (doc/failures.md, "The model-row fault was not caught").
 
 ## Close to the limits
 
