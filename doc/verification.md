@@ -229,5 +229,10 @@ trip search adds a few seconds.
 | model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the noise deck's trip search |
 | one conversion, chosen setting and reference | 28 to 39 s and 185 to 280 s | doc/simulation_accuracy.md |
 
-A two-core machine needs about half the CPU-minutes in wall time, about an hour,
-inside CI's two hours.
+The wall time is past the aim of 27 minutes, so ci_wall_time is on signoff/pending.
+The benches' critical path is the recovery bench (reltol 1e-4, 551 s), which signoff
+starts after the runs of the locked rows (the model bench's slow corners free their
+cores 6.9 minutes in), and then the model-row fault's two rounds of model-bench runs.
+The recovery bench with KLU took 390 s alone but moved its figure by 0.022 LSB
+(doc/simulation_accuracy.md, Recovery deck), so it was not taken. A two-core machine
+needs about half the CPU-minutes in wall time, about an hour, inside CI's two hours.
