@@ -116,7 +116,7 @@ one after a normal rundown (limit 0.1 LSB):
 |---|---|---|---|
 | channel tolerances, no forced points | 0.063 | | accuracy/recovery.sh, 2026-12-20 |
 | reltol 1e-4, default charge tolerance (CI) | 0.0531 | 551 s beside seven other runs | CI run of ce75bca |
-| reltol 1e-4 with KLU | 0.0751 | 390 s alone | `signoff sim ... recovery --corner ff_hot`, 2026-12-20 |
+| reltol 1e-4 with KLU | 0.0751 | 390 s alone | `signoff sim ... recovery --corner ff_hot`, 2026-12-21 |
 
 KLU, which gives the same waveforms as the default solver in the model's core deck,
 moved this figure by 0.022 LSB (88 ps of rundown difference) at the same tolerances,

@@ -6,6 +6,22 @@ the runs made outside CI (mismatch, the production test, the crossed corners), t
 layout and its extraction, the whole-channel simulation settings and the run times.
 Each figure names the run that made it.
 
+## Release verdicts
+
+`signoff run signoff/NAME.toml --release` on each configuration, from the working
+tree of 1422a5d (the circuits, benches and configurations of this release), on
+2026-12-21 between 00:18 and 00:44 UTC:
+
+| Configuration | Verdict |
+|---|---|
+| core | SIGNOFF PASS (release), 6 checks passed |
+| gate | SIGNOFF PASS (release), 5 checks passed |
+| onarampstretch | SIGNOFF PASS (release), 4 checks passed, every row met at every corner, its 3 faults caught, 23.9 min |
+
+signoff/pending then held only the project's listed miss ideal_quantiser_calibration,
+which is no signoff key; ci_wall_time was added after these runs and is no signoff key
+either.
+
 ## Planted faults
 
 signoff/core.toml and signoff/onarampstretch.toml plant faults as patches that
@@ -221,6 +237,7 @@ trip search adds a few seconds.
 | the model-row fault | two rounds of two model-bench runs on the two cores that signoff gives a fault, about 10.5 min | file times of that run |
 | latency, each corner; power; noise, each run | 51 to 54 s; 206 s; 7 to 8 s | run.sp and run.log times of that run |
 | flow | 4.1 min wall | command.log times of that run |
+| CI run of 5659093, whole (same circuits and decks as ce75bca) | 30.9 min wall, 123.7 CPU-min; benches 1069 s, faults 634 s, model bench 5.52 to 6.67 CPU-min a corner, every row figure equal to ce75bca's | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
 | CI run of 6355d0d, whole (previous session) | 22.8 min wall, 96.4 CPU-min | `/usr/bin/time` around `.ci/run`, clean clone, empty HOME |
 | CI run of fb6ffcf, whole | 23.9 min wall, 99.4 CPU-min | the same |
 | `make mc`, this release | 30 min wall for nine runs, four at a time beside other work on eight cores, about 10 min a run | run.sp and run.log times in build/sim/mc, 2026-12-20 |
@@ -229,7 +246,8 @@ trip search adds a few seconds.
 | model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the noise deck's trip search |
 | one conversion, chosen setting and reference | 28 to 39 s and 185 to 280 s | doc/simulation_accuracy.md |
 
-The wall time is past the aim of 27 minutes, so ci_wall_time is on signoff/pending.
+The wall time is past the aim of 27 minutes in both runs, so ci_wall_time is on
+signoff/pending.
 The benches' critical path is the recovery bench (reltol 1e-4, 551 s), which signoff
 starts after the runs of the locked rows (the model bench's slow corners free their
 cores 6.9 minutes in), and then the model-row fault's two rounds of model-bench runs.
