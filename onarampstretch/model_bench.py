@@ -303,7 +303,8 @@ def main():
         slope = ramp_slope(logs["core"])
         logs["comp"], seconds["comp"] = run_deck("comp", header, netlist, folder,
                                                  extra=[f".param ramp_slope={slope * 1e6:.6g}"])
-        logs["noise"], seconds["noise"] = run_deck("noise", header, netlist, folder)
+        # the noise bench itself: its includes of the cells the netlist holds are left out
+        logs["noise"], seconds["noise"] = run_deck("noise", header, netlist, folder, deck=ROOT / "benches" / "noise.sp")
         found = parameters(corner, logs, slope, folder)
         document = {**model.to_dict(found), "rundown_slope_mv_ns": slope}
         (folder / PARAMETER_FILE).write_text(json.dumps(document, indent=1) + "\n")

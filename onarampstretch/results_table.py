@@ -22,7 +22,7 @@ import sys
 import tomllib
 
 from .datasheet_plots import interval_codes
-from .measure import MeasurementError
+from .measure import MeasurementError, finite_number
 
 TABLE_HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
@@ -134,17 +134,11 @@ def read_table(path):
 
 
 def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ResultsError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ResultsError(f"{what}: {text!r} is not finite")
-    return value
+    return finite_number(text, what, ResultsError)
 
 
 def read_values(path):
-    """Each row's values and netlists from spec/values.csv."""
+    """Each row's values from spec/values.csv."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ResultsError(f"no value file {path}")
@@ -156,10 +150,7 @@ def read_values(path):
     for number, line in enumerate(lines[1:], 2):
         if len(line) != len(VALUES_HEADER):
             raise ResultsError(f"{path} line {number}: {len(line)} fields, not {len(VALUES_HEADER)}")
-        name, _, value, _, netlist = line
-        entry = values.setdefault(name, {"values": [], "netlists": set()})
-        entry["values"].append(_number(value, f"{path} line {number}"))
-        entry["netlists"].add(netlist)
+        values.setdefault(line[0], []).append(_number(line[2], f"{path} line {number}"))
     return values
 
 
@@ -195,7 +186,7 @@ def results(config, folder, root="."):
         if name not in values:
             raise ResultsError(f"row {name} has no values in values.csv")
         worst = _number(line["Worst"], f"worst of {name}")
-        found = values[name]["values"]
+        found = values[name]
         if not any(math.isclose(worst, value, rel_tol=1e-3, abs_tol=1e-9) for value in found):
             raise ResultsError(f"row {name}: worst {line['Worst']} is none of its {len(found)} values")
         rows.append({"name": name, "cases": len(found), **line})

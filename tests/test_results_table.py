@@ -17,6 +17,16 @@ def run_copy(tmp_path):
     return folder
 
 
+def edited_copy(tmp_path, name, old, new):
+    """A copy of the case with one text replaced in the file NAME under its spec/ folder."""
+    folder = run_copy(tmp_path)
+    path = folder / "spec" / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return folder
+
+
 def table(folder):
     return rt.results(CASE / "config.toml", folder, root=CASES)
 
@@ -45,18 +55,14 @@ def test_readme_block_replaced_and_the_rest_kept():
 
 def test_worst_not_among_the_rows_values_fails(tmp_path):
     # a worst of the other row's size (a factor of two) is caught
-    folder = run_copy(tmp_path)
-    path = folder / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| 10.591 | ps | tt temp=85.0 | 10.309 | 10.591 | met on the schematic |",
-                                             "| 21.182 | ps | tt temp=85.0 | 10.309 | 21.182 | met on the schematic |"))
+    folder = edited_copy(tmp_path, "table.md", "| 10.591 | ps | tt temp=85.0 | 10.309 | 10.591 | met on the schematic |",
+                         "| 21.182 | ps | tt temp=85.0 | 10.309 | 21.182 | met on the schematic |")
     with pytest.raises(rt.ResultsError, match="worst 21.182"):
         table(folder)
 
 
 def test_row_unknown_to_the_configuration_fails(tmp_path):
-    folder = run_copy(tmp_path)
-    path = folder / "spec" / "table.md"
-    path.write_text(path.read_text().replace("stretch goal", "stretch target"))
+    folder = edited_copy(tmp_path, "table.md", "stretch goal", "stretch target")
     with pytest.raises(rt.ResultsError, match="no row of"):
         table(folder)
 
@@ -140,20 +146,17 @@ def test_corner_without_a_channel_log_fails(tmp_path):
 
 
 def test_channel_log_with_a_garbled_record_fails(tmp_path):
-    folder = run_copy(tmp_path)
-    path = folder / "spec" / "channel" / "tt" / "run.log"
-    path.write_text(path.read_text().replace("code 48 overflow 0\nconversion 11", "code 4x8 overflow 0\nconversion 11"))
+    folder = edited_copy(tmp_path, "channel/tt/run.log", "code 48 overflow 0\nconversion 11",
+                         "code 4x8 overflow 0\nconversion 11")
     with pytest.raises(rt.ResultsError, match="channel at tt"):
         rt.corner_codes(CASE / "config.toml", folder, root=CASES)
 
 
 def test_row_that_no_run_measured_is_kept_with_its_status(tmp_path):
     # signoff writes empty worst, where and range cells for a row with no values
-    folder = run_copy(tmp_path)
-    path = folder / "spec" / "table.md"
-    path.write_text(path.read_text().replace(
-        "| at most 20 | 10.591 | ps | tt temp=85.0 | 10.309 | 10.591 | met on the schematic (stretch) |",
-        "| at most 20 |  | ps |  |  |  | not measured (stretch) |"))
+    folder = edited_copy(tmp_path, "table.md",
+                         "| at most 20 | 10.591 | ps | tt temp=85.0 | 10.309 | 10.591 | met on the schematic (stretch) |",
+                         "| at most 20 |  | ps |  |  |  | not measured (stretch) |")
     values = folder / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
                               if not line.startswith("timing_noise_stretch,")))
@@ -163,9 +166,7 @@ def test_row_that_no_run_measured_is_kept_with_its_status(tmp_path):
 
 
 def test_empty_worst_of_a_row_with_values_fails(tmp_path):
-    folder = run_copy(tmp_path)
-    path = folder / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| at most 20 | 10.591 |", "| at most 20 |  |"))
+    folder = edited_copy(tmp_path, "table.md", "| at most 20 | 10.591 |", "| at most 20 |  |")
     with pytest.raises(rt.ResultsError, match="worst of timing_noise_stretch"):
         table(folder)
 

@@ -169,7 +169,7 @@ default). `make test` is what CI runs (`.ci/run`).
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block: runsrc, chgsrc, steer, core, rstmux, comp, gate, ctrl (the d_cosim wrapper) and the top level onarampstretch |
 | rtl/ | the controller (ctrl.sv), its d_cosim wrapper and the interval gate as kit cells (gate.sv) |
-| benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's own decks |
+| benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's own decks (it runs the noise bench itself) |
 | onarampstretch/ | Python: the error-and-noise model and its bench, channel and tester measurements, flow reports, the noise estimate, device tables, photon times, the datasheet plots, the lean netlists of the drawn cells, the table of the one-conversion trials and the results table |
 | layout/ | the drawing scripts of the core (core.py, steer.py, with devices.py and tracks.py) and of the gate (gate.py), plot.py for the layout pictures, and magic.toml, which gives Magic's own extraction to the lean netlists |
 | flow/ | the controller's ORFS configuration, constraints, activity testbench and the flow script |
