@@ -6,7 +6,8 @@ steps and a code valid within 320 ns of each photon. A photon edge starts a
 100 uA charge of a 1.5 pF MIM capacitor (CAP) from the 0.5 V reset level, and the
 second following edge of the 250 MHz clock stops it, so the charged interval T
 lies between 4 and 8 ns. CAP is then run down at I/32 while the controller counts
-clock cycles, which stretches T by 32 and gives 32 to 64 codes of 125 ps. Both
+clock cycles, which stretches T by 32 and gives 32 to 64 codes of 125 ps (a
+raw count of 33 to 62 with its offset, codes under Results). Both
 currents mirror from one 12.5 uA reference, so the gain depends only on the
 current ratio and the clock period. Everything else adds an offset that a
 two-point calibration removes.
@@ -107,7 +108,7 @@ every bench. The start flip-flop is clocked by PHOTON (or TSTART in test mode,
 through a mux) with D tied high. FF1 samples it on the clock delayed through a
 replica of the photon path, and FF2 samples FF1 on the clock, so the capture offset
 s, how far ahead of an edge a photon can arrive and still be missed by it, stays
-within 0 and 0.15 ns. The controller holds every gate flip-flop in clear from RESET
+within 0 and 0.15 ns (capture_offset under Results). The controller holds every gate flip-flop in clear from RESET
 until it re-arms, so a second photon during a conversion changes nothing.
 
 The controller (rtl/ctrl.sv) counts clock cycles from the first cycle that sees
@@ -154,11 +155,12 @@ everything that failed is on signoff/pending.
 
 Every target that simulates builds the controller and the lean netlists first. The
 model command runs `make rtl lean`, then the model bench's block decks afresh at
-ss_cold and ss_hot through `signoff sim` (about four minutes), then a
+ss_cold and ss_hot through `signoff sim` (3.75 minutes on a fresh clone, builds
+included, run of 2026-12-20 in doc/verification.md), then a
 code-density histogram of 100000 uniform arrivals on the model, and prints INL and
 DNL in LSB with a plot of both. `--agreement` also runs the five intervals on
-transistors and prints the model's agreement with them. `--params FILE` reuses the parameters that a model
-bench run wrote, which takes a fraction of a second. `make logic` runs the
+transistors and prints the model's agreement with them. `--params FILE` reuses
+the parameters that a model bench run wrote. `make logic` runs the
 controller's self-checking bench in Icarus, and `make tables` rebuilds the device
 tables in doc/tables/. `JOBS` sets how many runs go side by side (all cores by
 default). `make test` is what CI runs (`.ci/run`).

@@ -6,7 +6,7 @@ starts a 100 uA charge of a 1.5 pF MIM capacitor from a 0.5 V reset level, and t
 second rising edge of the 250 MHz clock after it stops the charge, so the charged
 interval T lies between 4 and 8 ns. The capacitor is then run down at 3.125 uA
 (I/32) while the controller counts clock cycles, which stretches T by 32 and gives
-a raw code of about 35 to 64 in steps of 125 ps. The code is valid within 320 ns of
+a raw code of about 33 to 62 in steps of 125 ps (the codes under Results). The code is valid within 320 ns of
 the photon. Both currents mirror from one 12.5 uA reference, so the gain depends
 on the current ratio and the clock period only, and a two-point calibration
 removes the rest. A test mode gives a production tester the start edge, the
@@ -200,7 +200,8 @@ DNL and INL of 100000 uniform arrivals on the model at the slow corners.
 
 ![INL and DNL](plots/model_inl_dnl.png)
 
-The drawn core (151.4 by 166.9 um) and the interval gate (73.1 by 10.3 um).
+The drawn core (151.4 by 166.9 um, core.area_um2 of 25,264 um2 in the CI run of ce75bca)
+and the interval gate (73.1 by 10.3 um), both from `make layout` of that commit.
 
 ![Core layout](plots/core_layout.png)
 
@@ -223,4 +224,5 @@ These are known and measured, and stay in the design as it stands:
 - The whole-channel benches run at reltol 1e-3 and a charge tolerance of 3e-13,
   with time points forced through the gate's switching after every photon and
   stopping edge. On one-conversion decks at tt and ss_cold this holds every rundown
-  within 0.3 ns of a reltol 1e-4 reference (doc/simulation_accuracy.md).
+  within 0.3 ns of a reltol 1e-4 reference (worst 0.094 ns in the one-conversion runs
+  of 2026-12-20, doc/simulation_accuracy.md).

@@ -320,3 +320,14 @@ operating point of the whole core and comparator, and the bench took 8 and 11 mi
 against 8 to 10 s before (signoff sim at tt, 27 and 85 C, 2026-12-20). The bench now
 bisects with single operating points, 17 halvings to 0.5 uV, and gives the same noise
 (0.344 mV from the comparator, 10.591 ps at 85 C) in about 9 s a run.
+
+## CI past its wall-time aim
+
+The clean-clone CI runs of ce75bca, 5659093 and 2d376d3 took 29.4, 30.9 and 28.4
+minutes against the aim of 27 (115 to 124 CPU-minutes against 130), where the same
+decks had taken 22.8 minutes a session earlier. The machine ran them a fifth to a
+quarter slower (the channel bench, unchanged, took 520 to 558 s a corner against 7.3
+to 7.8 minutes), and the recovery bench, at reltol 1e-4, starts only once the runs of
+the locked rows free their cores, 6.9 minutes in. KLU shortened that bench to 390 s
+but moved its figure by 0.022 LSB, so it was not taken. No fix is in yet; the aim
+stands on signoff/pending.

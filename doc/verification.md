@@ -39,7 +39,8 @@ signoff/gate.toml lists no fault, and no planted fault is in the gate.
 tests/faults/comp_inputs_swapped.patch, the first try at a model-row fault, is kept
 as a record and listed in no configuration: with the comparator's inputs swapped
 every conversion ran to OVF and the model bench stopped, which signoff counts as a
-crash and not a catch (doc/failures.md, "The model-row fault was not caught").
+crash and not a catch (doc/failures.md, "The model-row fault was not caught"). It stands on
+signoff/pending, because its four model-bench runs would add about 24 CPU-minutes.
 
 ## Close to the limits
 
@@ -238,6 +239,7 @@ trip search adds a few seconds.
 | latency, each corner; power; noise, each run | 51 to 54 s; 206 s; 7 to 8 s | run.sp and run.log times of that run |
 | flow | 4.1 min wall | command.log times of that run |
 | CI run of 5659093, whole (same circuits and decks as ce75bca) | 30.9 min wall, 123.7 CPU-min; benches 1069 s, faults 634 s, model bench 5.52 to 6.67 CPU-min a corner, every row figure equal to ce75bca's | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
+| CI run of 2d376d3, whole | 28.4 min wall, 115.1 CPU-min; benches 940 s, faults 636 s, every row figure equal to ce75bca's | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
 | CI run of 6355d0d, whole (previous session) | 22.8 min wall, 96.4 CPU-min | `/usr/bin/time` around `.ci/run`, clean clone, empty HOME |
 | CI run of fb6ffcf, whole | 23.9 min wall, 99.4 CPU-min | the same |
 | `make mc`, this release | 30 min wall for nine runs, four at a time beside other work on eight cores, about 10 min a run | run.sp and run.log times in build/sim/mc, 2026-12-20 |
@@ -246,8 +248,8 @@ trip search adds a few seconds.
 | model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the noise deck's trip search |
 | one conversion, chosen setting and reference | 28 to 39 s and 185 to 280 s | doc/simulation_accuracy.md |
 
-The wall time is past the aim of 27 minutes in both runs, so ci_wall_time is on
-signoff/pending.
+The wall time is past the aim of 27 minutes in all three runs, so ci_wall_time is
+on signoff/pending.
 The benches' critical path is the recovery bench (reltol 1e-4, 551 s), which signoff
 starts after the runs of the locked rows (the model bench's slow corners free their
 cores 6.9 minutes in), and then the model-row fault's two rounds of model-bench runs.
