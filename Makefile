@@ -24,13 +24,13 @@ build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
 
 layout: build/layout/core.gds build/layout/gate.gds
 
-build/layout/steer.gds: layout/steer.py layout/devices.py analog/steer.spice
+build/layout/steer.gds: layout/steer.py layout/geometry.py analog/steer.spice
 	$(PYTHON) layout/steer.py
 
 build/layout/gate.gds: layout/gate.py layout/steer.py analog/gate.spice
 	$(PYTHON) layout/gate.py
 
-build/layout/core.gds: layout/core.py layout/devices.py layout/tracks.py build/layout/steer.gds
+build/layout/core.gds: layout/core.py layout/geometry.py build/layout/steer.gds
 	$(PYTHON) layout/core.py
 
 # The configurations simulate these lean netlists of the drawn cells. Magic's own extraction

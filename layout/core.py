@@ -6,11 +6,10 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import devices as dv  # noqa: E402
-import tracks as tk  # noqa: E402
-from tracks import mos, resistor  # noqa: E402
+import geometry as geo  # noqa: E402
+from geometry import mos, resistor  # noqa: E402
 
-ROOT = dv.ROOT
+ROOT = geo.ROOT
 OUT = ROOT / "build" / "layout"
 STEER = OUT / "steer.gds"
 PORTS = ["VDDA", "VSS", "IREF", "CHG", "RUN", "CAP", "VBN", "VBNC"]
@@ -43,7 +42,7 @@ def rows():
     # nMOS odds and ends of A1, the leg and the VBNC bias, with the resistors
     mnls = mos("MNLS", NFET, None, "VDDA", "NL", w=4, l=0.15)
     mnlk = mos("MNLK", NFET, "LEG", "VBNC", "YL", w=4, l=0.5, nf=2)
-    misc_n = tk.Row([
+    misc_n = geo.Row([
         mos("MA1", NFET, "FL", "DR", "TAIL", w=8, l=1, nf=2),
         mos("MA2", NFET, "FR", "S", "TAIL", w=8, l=1, nf=2),
         mos("MA7", NFET, "ML", "ML", "VSS", w=4, l=2),
@@ -59,20 +58,20 @@ def rows():
     ], rail="VSS", gap=0.85)
 
     # W 8 L 4 units: reference diode, leg and rundown device in common centroid
-    units_a = tk.Row([dummy_n("DA0"), unit_n("MND1", "IREF", "IREF"), unit_n("MNL1", "NL", "VBN"),
+    units_a = geo.Row([dummy_n("DA0"), unit_n("MND1", "IREF", "IREF"), unit_n("MNL1", "NL", "VBN"),
                       unit_n("MND2", "IREF", "IREF"), unit_n("MNL2", "NL", "VBN"),
                       unit_n("MNC", "SN", "VBN"),
                       unit_n("MNL3", "NL", "VBN"), unit_n("MND3", "IREF", "IREF"),
                       unit_n("MNL4", "NL", "VBN"), unit_n("MND4", "IREF", "IREF"), dummy_n("DA1")],
                      gap=0.6)
-    units_b = tk.Row([dummy_n("DB0"), dummy_n("DB1"), unit_n("MNB", "PB", "VBN"),
+    units_b = geo.Row([dummy_n("DB0"), dummy_n("DB1"), unit_n("MNB", "PB", "VBN"),
                       unit_n("MAT1", "TAIL", "VBN"), unit_n("MNR", "VB2", "VBN"),
                       unit_n("MAT2", "TAIL", "VBN"), unit_n("MNA1", "VBPA", "VBN"),
                       unit_n("MAT3", "TAIL", "VBN"), unit_n("MNA2", "VBPC", "VBN"),
                       dummy_n("DB2"), dummy_n("DB3")], gap=0.6)
 
     # pMOS odds and ends; lvt devices kept apart at the right
-    misc_p = tk.Row([
+    misc_p = geo.Row([
         mos("MA3", PFET, "FL", "VBPA", "VDDA", w=12, l=2, nf=2),
         mos("MA4", PFET, "FR", "VBPA", "VDDA", w=12, l=2, nf=2),
         mos("MA5", PFET, "ML", "VBPC", "FL", w=8, l=0.5),
@@ -93,14 +92,14 @@ def rows():
 
     # W 60 L 4 units: MPD in the centre of eight MPC, a ring of dummies round them
     def edge_row(tag):
-        return tk.Row([dummy_p(f"{tag}0", 2, 1), dummy_p(f"{tag}1", 2, 4), dummy_p(f"{tag}2", 2, 4),
+        return geo.Row([dummy_p(f"{tag}0", 2, 1), dummy_p(f"{tag}1", 2, 4), dummy_p(f"{tag}2", 2, 4),
                        dummy_p(f"{tag}3", 2, 4), dummy_p(f"{tag}4", 2, 1)], gap=0.5)
 
     def unit_row(tag, names, drains):
         items = [dummy_p(f"{tag}0", 15, 1)]
         items += [unit_p(name, drain) for name, drain in zip(names, drains)]
         items.append(dummy_p(f"{tag}1", 15, 1))
-        return tk.Row(items, gap=0.5)
+        return geo.Row(items, gap=0.5)
 
     array = [
         edge_row("DP0"),
@@ -114,7 +113,7 @@ def rows():
 
 def steer_pins(cell):
     """{net: (layer, x, y)} from the port labels of the steer cell."""
-    names = {value: key for key, value in dv.LABEL.items()}
+    names = {value: key for key, value in geo.LABEL.items()}
     pins = {}
     for text in cell.labels:
         layer = names.get((text.layer, text.texttype))
@@ -133,8 +132,8 @@ def edge_of(box, x, y):
 
 def up_to_met4(cell, layer, x, y):
     if layer != "met4":
-        dv.via(cell, x, y, layer, "met4")
-        dv.rect(cell, "met3", x - 0.2, y - 0.4, x + 0.2, y + 0.4)
+        geo.via(cell, x, y, layer, "met4")
+        geo.rect(cell, "met3", x - 0.2, y - 0.4, x + 0.2, y + 0.4)
 
 
 def assemble_steer(library, top, floor, steer_x, base_y):
@@ -149,7 +148,7 @@ def assemble_steer(library, top, floor, steer_x, base_y):
         if any(cell.name == other.name for other in library.cells):
             sys.exit(f"cell {cell.name} of steer.gds clashes with a core cell")
         library.add(cell)
-    if any(polygon.layer == dv.LAYER["met4"][0] for polygon in steer.copy("probe").flatten().polygons):
+    if any(polygon.layer == geo.LAYER["met4"][0] for polygon in steer.copy("probe").flatten().polygons):
         sys.exit("steer uses met4, which the core keeps for its runs over it")
     (bx0, by0), (bx1, by1) = steer.bounding_box()
     local = steer_pins(steer)
@@ -177,12 +176,12 @@ def assemble_steer(library, top, floor, steer_x, base_y):
         width = 0.3 if layer == "met2" else 0.4
         if edge == "left":
             end = box[0] - 1.5
-            dv.hwire(top, layer, end, x, y, width)
+            geo.hwire(top, layer, end, x, y, width)
             up_to_met4(top, layer, end, y)
             runs.append((net, y, end))
         elif edge in ("top", "bottom"):
             stop = level if edge == "top" else low
-            dv.vwire(top, layer, x, y, stop, width)
+            geo.vwire(top, layer, x, y, stop, width)
             up_to_met4(top, layer, x, stop)
             runs.append((net, stop, x))
             if edge == "top":
@@ -190,11 +189,11 @@ def assemble_steer(library, top, floor, steer_x, base_y):
             else:
                 low -= 1.2
         else:
-            dv.hwire(top, layer, x, column, y, width)
+            geo.hwire(top, layer, x, column, y, width)
             if layer == "met2":
-                dv.via(top, column, y, "met2", "met3")
-            dv.vwire(top, "met3", column, y, level, 0.4)
-            dv.via(top, column, level, "met3", "met4")
+                geo.via(top, column, y, "met2", "met3")
+            geo.vwire(top, "met3", column, y, level, 0.4)
+            geo.via(top, column, level, "met3", "met4")
             runs.append((net, level, column))
             level += 1.2
             column += 1.0
@@ -203,12 +202,12 @@ def assemble_steer(library, top, floor, steer_x, base_y):
             if abs(y - y2) < 1.0:
                 sys.exit(f"steer ports {net} and {other} are too close for their met4 runs")
         spine = floor.spine_x[net]
-        dv.hwire(top, "met4", spine, x, y, 0.6)
+        geo.hwire(top, "met4", spine, x, y, 0.6)
         span = floor.spine_span.get(net, (y, y))
-        width = tk.POWER_SPINE if net in tk.POWER else tk.SPINE
+        width = geo.POWER_SPINE if net in geo.POWER else geo.SPINE
         span = (min(span[0], y - 0.5), max(span[1], y + 0.5))
-        dv.vwire(top, "met3", spine, span[0], span[1], width)
-        dv.via(top, spine, y, "met3", "met4")
+        geo.vwire(top, "met3", spine, span[0], span[1], width)
+        geo.via(top, spine, y, "met3", "met4")
         floor.spine_span[net] = span
 
     # CHG and RUN straight down to the bottom edge
@@ -217,8 +216,8 @@ def assemble_steer(library, top, floor, steer_x, base_y):
         layer, x, y = pins[net]
         if edge_of(box, x, y) != "bottom":
             sys.exit(f"steer port {net} is expected on the bottom edge")
-        dv.vwire(top, layer, x, bottom, y, 0.4)
-        dv.label(top, layer, net, x, bottom + 0.3)
+        geo.vwire(top, layer, x, bottom, y, 0.4)
+        geo.label(top, layer, net, x, bottom + 0.3)
     if edge_of(box, *pins["CAP"][1:]) != "top":
         sys.exit("steer port CAP is expected on the top edge, under the MIM")
     return box, pins["CAP"], level
@@ -236,7 +235,7 @@ def build():
 
     device_rows, (mnls, mnlk) = rows()
     bars = [None, "p", "p", "p", "n", "n", "n", "n", "n", "n"]
-    floor = tk.Floor(top, list(device_rows), bars, [(1, 2, "p"), (4, 8, "n")], x0=3.0, y0=0.0)
+    floor = geo.Floor(top, list(device_rows), bars, [(1, 2, "p"), (4, 8, "n")], x0=3.0, y0=0.0)
     floor.place()
     floor.wire()
     floor.rings()
@@ -245,20 +244,20 @@ def build():
     a = mnls.placed.stripes[1]
     b = mnlk.placed.stripes[0]
     y = (a[1] + a[3]) / 2
-    dv.rect(top, "met1", a[0], y - 0.15, b[2], y + 0.15)
+    geo.rect(top, "met1", a[0], y - 0.15, b[2], y + 0.15)
 
     # one n-well over every pMOS row
     misc_p = floor.rows[3]
     ring = floor.ring_boxes[1]
-    dv.rect(top, "nwell", min(misc_p.x0, ring[0]) - 0.5, misc_p.y0 - 0.3,
+    geo.rect(top, "nwell", min(misc_p.x0, ring[0]) - 0.5, misc_p.y0 - 0.3,
             max(misc_p.x1, ring[2]) + 0.5, ring[1] + 1.0)
-    dv.rect(top, "nwell", ring[0] - 0.5, ring[1], ring[2] + 0.5, ring[3] + 0.2)
+    geo.rect(top, "nwell", ring[0] - 0.5, ring[1], ring[2] + 0.5, ring[3] + 0.2)
 
     right = max(max(row.x1 for row in floor.rows), max(box[2] for box in floor.ring_boxes))
     floor.spines(SPINE_ORDER, right + 2.0)
 
     # the MIM goes in half a turn, so its x0 is where the turned boundary starts
-    mim = dv.device("sky130_fd_pr__cap_mim_m3_1", w=27.24, l=27.24)
+    mim = geo.device("sky130_fd_pr__cap_mim_m3_1", w=27.24, l=27.24)
     plate_left = mim.x0 + mim.width - mim.top[2]
     plate_right = mim.x0 + mim.width - mim.top[0]
     strip_left = mim.x0 + mim.width - mim.bottom[2]
@@ -270,16 +269,16 @@ def build():
     mim_y = level + 2.0
 
     # turned, the bottom-plate strip faces the VSS spine
-    placed_mim = dv.place(top, mim, mim_x, mim_y, "XCMIM", turned=True)
+    placed_mim = geo.place(top, mim, mim_x, mim_y, "XCMIM", turned=True)
     strip = placed_mim.box(mim.bottom)
     plate = placed_mim.box(mim.top)
     vss_x = floor.spine_x["VSS"]
     y_strip = (strip[1] + strip[3]) / 2
-    dv.hwire(top, "met4", vss_x, strip[2], y_strip, 1.0)
+    geo.hwire(top, "met4", vss_x, strip[2], y_strip, 1.0)
     span = floor.spine_span["VSS"]
-    dv.vwire(top, "met3", vss_x, min(span[0], y_strip - 1.0), max(span[1], y_strip + 1.0), tk.POWER_SPINE)
+    geo.vwire(top, "met3", vss_x, min(span[0], y_strip - 1.0), max(span[1], y_strip + 1.0), geo.POWER_SPINE)
     for dy in (-0.4, 0.4):
-        dv.via(top, vss_x, y_strip + dy, "met3", "met4")
+        geo.via(top, vss_x, y_strip + dy, "met3", "met4")
 
     # CAP: met3 up from the steer port, met4 into the top plate
     _, cap_x, cap_y = cap_pin
@@ -287,28 +286,28 @@ def build():
         sys.exit("the CAP port of steer is not under the MIM plate")
     # met3 stays 1.34 um clear of the plate (capm.11)
     via_y = placed_mim.y0 - 2.0
-    dv.vwire(top, "met3", cap_x, cap_y, via_y + 0.3, 1.0)
+    geo.vwire(top, "met3", cap_x, cap_y, via_y + 0.3, 1.0)
     for dx in (-0.25, 0.25):
-        dv.via(top, cap_x + dx, via_y, "met3", "met4")
-    dv.vwire(top, "met4", cap_x, via_y - 0.3, plate[1] + 2.0, 1.2)
-    dv.label(top, "met4", "CAP", cap_x, via_y + 0.5)
+        geo.via(top, cap_x + dx, via_y, "met3", "met4")
+    geo.vwire(top, "met4", cap_x, via_y - 0.3, plate[1] + 2.0, 1.2)
+    geo.label(top, "met4", "CAP", cap_x, via_y + 0.5)
 
     # ports up to the top edge on their spines, inner nets labelled on theirs
     edge = top.bounding_box()[1][1]
     for net, (y0, y1) in floor.spine_span.items():
         x = floor.spine_x[net]
         if net in PORTS:
-            dv.vwire(top, "met3", x, y0, edge, tk.POWER_SPINE if net in tk.POWER else tk.SPINE)
-            dv.label(top, "met3", net, x, edge - 0.5)
+            geo.vwire(top, "met3", x, y0, edge, geo.POWER_SPINE if net in geo.POWER else geo.SPINE)
+            geo.label(top, "met3", net, x, edge - 0.5)
         else:
-            dv.label(top, "met3", net, x, (y0 + y1) / 2)
+            geo.label(top, "met3", net, x, (y0 + y1) / 2)
 
     labelled = {text.text for text in top.labels}
     missing = [net for net in PORTS if net not in labelled]
     if missing:
         sys.exit(f"core ports without a label: {' '.join(missing)}")
 
-    dv.collect_cells(library, top)
+    geo.collect_cells(library, top)
     path = OUT / f"{name}.gds"
     library.write_gds(str(path))
     (x0, y0), (x1, y1) = top.bounding_box()

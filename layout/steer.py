@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-import devices as layout_devices
+import geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -105,7 +105,7 @@ class Device:
 
     @property
     def key(self):
-        return layout_devices.device_name(self.kind, self.params)
+        return geometry.device_name(self.kind, self.params)
 
     def at(self, box):
         return (snap(box[0] + self.x), snap(box[1] + self.y), snap(box[2] + self.x), snap(box[3] + self.y))
@@ -126,10 +126,10 @@ def box_of(polygon):
 def generate_devices(devices):
     """Magic's device cells, one for each size, read from build/layout/devices."""
     requests = {device.key: (device.kind, device.params) for device in devices}
-    layout_devices.generate(list(requests.values()))
+    geometry.generate(list(requests.values()))
     cells = {}
     for device in devices:
-        path = layout_devices.DEVICE_DIR / f"{device.key}.gds"
+        path = geometry.DEVICE_DIR / f"{device.key}.gds"
         if not path.exists():
             sys.exit(f"steer: no {path}")
         if device.key not in cells:
