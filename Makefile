@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff results readme clean
 
@@ -22,7 +23,7 @@ build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/layout/core.gds build/layout/gate.gds
+layout: build/layout/core.gds build/layout/gate.gds build/layout/tac.gds build/layout/tac.lef
 
 build/layout/steer.gds: layout/steer.py layout/geometry.py analog/steer.spice
 	$(PYTHON) layout/steer.py
@@ -33,10 +34,18 @@ build/layout/gate.gds: layout/gate.py layout/steer.py analog/gate.spice
 build/layout/core.gds: layout/core.py layout/geometry.py build/layout/steer.gds
 	$(PYTHON) layout/core.py
 
+# the macro from the four drawn blocks, and its LEF abstract through Magic
+build/layout/tac.gds: layout/tac.py layout/geometry.py build/layout/core.gds build/layout/gate.gds \
+	  build/layout/rstmux.gds build/layout/comp.gds
+	$(PYTHON) layout/tac.py
+
+build/layout/tac.lef: build/layout/tac.gds layout/lef.tcl
+	cd build/layout && CELL=tac magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl > tac.lef.log && test -s tac.lef
+
 # The configurations simulate these lean netlists of the drawn cells. Magic's own extraction
 # comes from layout/magic.toml, which names no extracted netlist: where that key is set,
 # signoff extract copies the project's netlist in place of Magic's.
-lean: build/lean/core.spice build/lean/gate.spice
+lean: build/lean/core.spice build/lean/gate.spice build/lean/tac.spice
 
 build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.spice)
 	$(SIGNOFF) extract layout/magic.toml $* --to build/magic
@@ -44,7 +53,7 @@ build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.sp
 build/lean/%.spice: build/magic/%.spice onarampstretch/lean_netlist.py
 	$(PYTHON) -m onarampstretch.lean_netlist $< $@
 
-.SECONDARY: build/magic/core.spice build/magic/gate.spice
+.SECONDARY: build/magic/core.spice build/magic/gate.spice build/magic/tac.spice
 
 # needs KLayout's Python module
 # RUN names the signoff out folder that the datasheet's curves come from
@@ -107,8 +116,13 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl lean
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+# every configuration at once, each printing when it ends: the block and macro configurations
+# finish within minutes beside the models configuration, whose benches set CI's wall time
+signoff: rtl layout lean
+	$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 # the results table of the last `make signoff`, from signoff's spec/table.md, spec/values.csv
 # and every configuration's report.json; `make readme RUN_NAME="CI run of abc1234, 2026-12-21"`

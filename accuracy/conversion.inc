@@ -25,7 +25,7 @@ Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 .tran 10p {stop_at} 0 {max_step}
 
 .control
-save v(clk) v(photon) v(xdut.run) v(xdut.cmp) v(vdda)
+save v(clk) v(photon) v(xdut.xtac.run) v(xdut.cmp) v(vdda)
 run
 
 meas tran supply find v(vdda) at=30n
@@ -35,7 +35,7 @@ let edge_time = -1
 let run_time = -1
 let trip_time = -1
 meas tran photon_time when v(photon)=$&half rise=1
-meas tran run_time when v(xdut.run)=$&half rise=1
+meas tran run_time when v(xdut.xtac.run)=$&half rise=1
 meas tran trip_time when v(xdut.cmp)=$&half fall=1 from=$&run_time
 if (photon_time < 0) | (run_time < 0) | (trip_time < run_time)
   echo "error: the conversion left no photon, RUN or trip"

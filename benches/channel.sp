@@ -88,7 +88,7 @@ Xpoints_p14b time_points at={p14b}
 
 .control
 save v(clk) v(photon) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(xdut.run) v(xdut.cmp) v(vdda) v(slot_marker)
++ v(xdut.xtac.run) v(xdut.cmp) v(vdda) v(slot_marker)
 tran 10p 4.29u 0 250p
 
 meas tran supply find v(vdda) at=30n
@@ -116,7 +116,7 @@ while slot < 15
   let trip_time = -1
   let valid_time = -1
   meas tran photon_time when v(photon)=$&half rise=1 from=$&start to=$&finish
-  meas tran run_time when v(xdut.run)=$&half rise=1 from=$&start to=$&finish
+  meas tran run_time when v(xdut.xtac.run)=$&half rise=1 from=$&start to=$&finish
   meas tran trip_time when v(xdut.cmp)=$&half fall=1 from=$&run_time to=$&finish
   meas tran valid_time when v(valid)=$&half rise=1 from=$&start to=$&finish
   if valid_time < 0

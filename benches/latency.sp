@@ -20,11 +20,11 @@ Xphoton_buffer photon_drive 0 0 vddd vddd photon sky130_fd_sc_hd__clkbuf_4
 Xpoints_photon charge_points at={photon_time} interval=7.9n
 
 .control
-save v(photon) v(valid) v(ovf) v(vdda) v(clk) v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp)
+save v(photon) v(valid) v(ovf) v(vdda) v(clk) v(xdut.xtac.cap) v(xdut.xtac.chg) v(xdut.xtac.run) v(xdut.cmp)
 tran 10p 420n 0 250p
 
 * waveform of the conversion for the datasheet
-wrdata conversion.txt v(xdut.cap) v(xdut.chg) v(xdut.run) v(xdut.cmp) v(clk)
+wrdata conversion.txt v(xdut.xtac.cap) v(xdut.xtac.chg) v(xdut.xtac.run) v(xdut.cmp) v(clk)
 meas tran supply find v(vdda) at=30n
 let half = supply/2
 let photon_at = -1

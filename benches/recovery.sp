@@ -64,7 +64,7 @@ Cload_vbnc vbnc 0 50f
 
 .control
 save v(clk) v(photon) v(rst_n) v(valid) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(xdut.cap) v(xdut.run) v(xdut.rst) v(xdut.cmp) v(xdut.arm) v(vdda)
++ v(xdut.xtac.cap) v(xdut.xtac.run) v(xdut.xtac.rst) v(xdut.cmp) v(xdut.arm) v(vdda)
 tran 10p 650n 0 250p
 
 meas tran supply find v(vdda) at=30n
@@ -79,9 +79,9 @@ let early_valid = -1
 let cap_at_reset = -1
 meas tran reset_fall when v(rst_n)=$&half fall=1
 meas tran reset_rise when v(rst_n)=$&half rise=2
-meas tran first_run when v(xdut.run)=$&half rise=1 from=10n
+meas tran first_run when v(xdut.xtac.run)=$&half rise=1 from=10n
 meas tran early_valid max v(valid) from=10n to=$&reset_fall
-meas tran cap_at_reset find v(xdut.cap) at=$&reset_fall
+meas tran cap_at_reset find v(xdut.xtac.cap) at=$&reset_fall
 let cut = (reset_fall gt 0) & (reset_rise gt reset_fall) & (first_run gt 0) & (first_run lt reset_fall)
 let cut = cut & (early_valid gt -0.5) & (early_valid lt half)
 
@@ -94,13 +94,13 @@ let run_after_rundown = -1
 let trip_after_rundown = -1
 let open_after_rundown = -1
 let valid_after_rundown = -1
-meas tran run_after_reset when v(xdut.run)=$&half rise=1 from=$&reset_rise
+meas tran run_after_reset when v(xdut.xtac.run)=$&half rise=1 from=$&reset_rise
 meas tran trip_after_reset when v(xdut.cmp)=$&half fall=1 from=$&run_after_reset
-meas tran open_after_reset when v(xdut.rst)=$&half fall=1 from=$&reset_rise
+meas tran open_after_reset when v(xdut.xtac.rst)=$&half fall=1 from=$&reset_rise
 meas tran valid_after_reset when v(valid)=$&half rise=1 from=$&reset_rise
-meas tran run_after_rundown when v(xdut.run)=$&half rise=2 from=$&reset_rise
+meas tran run_after_rundown when v(xdut.xtac.run)=$&half rise=2 from=$&reset_rise
 meas tran trip_after_rundown when v(xdut.cmp)=$&half fall=1 from=$&run_after_rundown
-meas tran open_after_rundown when v(xdut.rst)=$&half fall=2 from=$&reset_rise
+meas tran open_after_rundown when v(xdut.xtac.rst)=$&half fall=2 from=$&reset_rise
 meas tran valid_after_rundown when v(valid)=$&half rise=2 from=$&reset_rise
 let found = (run_after_reset gt reset_rise) & (trip_after_reset gt run_after_reset) & (open_after_reset gt reset_rise)
 let found = found & (valid_after_reset gt trip_after_reset) & (run_after_rundown gt valid_after_reset)
@@ -127,8 +127,8 @@ let found = found & (photon_after_rundown lt open_after_rundown) & (stop_after_r
 
 if cut & found
   * CAP against the 0.5 V source as the photon reaches its pin
-  meas tran cap_start_after_reset find v(xdut.cap) at=$&photon_after_reset
-  meas tran cap_start_after_rundown find v(xdut.cap) at=$&photon_after_rundown
+  meas tran cap_start_after_reset find v(xdut.xtac.cap) at=$&photon_after_reset
+  meas tran cap_start_after_rundown find v(xdut.xtac.cap) at=$&photon_after_rundown
 
   * codes, read 1 ns after VALID
   let read_after_reset = valid_after_reset + 1n

@@ -88,7 +88,7 @@ Cload_vbnc vbnc 0 50f
 .control
 save v(clk) v(tstart) v(valid) v(ovf) v(tdo) v(atest) v(vdda)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(xdut.cap) v(xdut.stop) v(xdut.hold) v(xdut.run) v(xdut.cmp)
++ v(xdut.xtac.cap) v(xdut.stop) v(xdut.hold) v(xdut.xtac.run) v(xdut.cmp)
 tran 10p $&run_length 0 250p
 
 echo "batch $&batch_number"
@@ -118,7 +118,7 @@ while slot < conversion_count
   meas tran tstart_fall when v(tstart)=$&half fall=1 from=$&start to=$&finish
   meas tran stop_time when v(xdut.stop)=$&half rise=1 from=$&start to=$&finish
   meas tran hold_fall when v(xdut.hold)=$&half fall=1 from=$&start to=$&finish
-  meas tran run_time when v(xdut.run)=$&half rise=1 from=$&start to=$&finish
+  meas tran run_time when v(xdut.xtac.run)=$&half rise=1 from=$&start to=$&finish
   meas tran trip_time when v(xdut.cmp)=$&half fall=1 from=$&run_time to=$&finish
   meas tran valid_time when v(valid)=$&half rise=1 from=$&start to=$&finish
 
@@ -128,7 +128,7 @@ while slot < conversion_count
   let early_time = read_time - 40n
   meas tran atest_level find v(atest) at=$&read_time
   meas tran atest_early find v(atest) at=$&early_time
-  meas tran cap_level find v(xdut.cap) at=$&read_time
+  meas tran cap_level find v(xdut.xtac.cap) at=$&read_time
 
   * parallel count 1 ns after VALID
   let read_code = valid_time + 1n
