@@ -27,7 +27,7 @@ layout: build/layout/core.gds build/layout/gate.gds
 build/layout/steer.gds: layout/steer.py layout/geometry.py analog/steer.spice
 	$(PYTHON) layout/steer.py
 
-build/layout/gate.gds: layout/gate.py layout/steer.py analog/gate.spice
+build/layout/gate.gds: layout/gate.py layout/geometry.py analog/gate.spice
 	$(PYTHON) layout/gate.py
 
 build/layout/core.gds: layout/core.py layout/geometry.py build/layout/steer.gds

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from steer import KIT_GDS, MCON, MET1, MET2, MET3, PIN, TEXT, Drawing, snap
+import geometry
+from geometry import snap
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "analog/gate.spice"
@@ -95,27 +96,19 @@ def assign(spans):
     first = 2
     for group in ([net for net in spans if net != "CLK" and net not in START_PATH],
                   [net for net in spans if net in START_PATH]):
-        ends = []
-        for net in sorted(group, key=lambda name: spans[name][0]):
-            x0, x1 = spans[net]
-            for n, end in enumerate(ends):
-                if x0 - 0.17 > end + 0.17 + 0.3:
-                    ends[n] = x1
-                    break
-            else:
-                ends.append(x1)
-                n = len(ends) - 1
-            result[net] = TRACK_BASE + (first + n) * TRACK_PITCH
-        first += len(ends) + 1
+        indices = geometry.left_edge({net: spans[net] for net in group}, 0.17, 0.3)
+        for net, index in indices.items():
+            result[net] = TRACK_BASE + (first + index) * TRACK_PITCH
+        first += len(set(indices.values())) + 1
     return result
 
 
 def main():
     cells = read_schematic()
-    kit = {cell.name.replace("sky130_fd_sc_hd__", ""): cell for cell in gdstk.read_gds(str(KIT_GDS)).cells}
+    kit = geometry.kit_cells()
     library = gdstk.Library("gate")
     top = library.new_cell("gate")
-    draw = Drawing(top)
+    draw = geometry.Drawing(top)
 
     # row, one fill site between cells so that neighbouring pins keep their via spacing
     x, points, used = 0.0, {}, set()
@@ -161,18 +154,17 @@ def main():
             if not on_met1:
                 draw.mcon(px, py, wide="y")
             draw.via1(px, py, m1="y", m2="y")
-            draw.vline(MET2, px, py, y, M2W)
+            draw.vline("met2", px, py, y, M2W)
             draw.via2(px, y, m2="y")
-        draw.hline(MET3, x0, x1, y, M3W)
+        draw.hline("met3", x0, x1, y, M3W)
         if net in INPUTS:
-            draw.label(MET3, net, 0.0, y - M3W / 2, 0.5, y + M3W / 2)
+            draw.label("met3", net, 0.0, y - M3W / 2, 0.5, y + M3W / 2)
         elif net in OUTPUTS:
-            draw.label(MET3, net, width - 0.5, y - M3W / 2, width, y + M3W / 2)
+            draw.label("met3", net, width - 0.5, y - M3W / 2, width, y + M3W / 2)
 
     # supply labels on the row's rails
     for net, y0, y1 in (("VSS", -0.24, 0.24), ("VDDD", ROW_HEIGHT - 0.24, ROW_HEIGHT + 0.24)):
-        top.add(gdstk.rectangle((0, y0), (0.5, y1), layer=68, datatype=16))
-        top.add(gdstk.Label(net, (0.25, snap((y0 + y1) / 2)), layer=68, texttype=5))
+        draw.label("met1", net, 0.0, y0, 0.5, y1)
 
     problems = draw.conflicts()
     for layer, net_a, a, net_b, b in problems:

@@ -1,5 +1,5 @@
-"""Shared layout geometry: layers, snapping, device cells from Magic's sky130 procedures,
-placement, wiring and tracks."""
+"""Shared layout geometry: layers, snapping, drawing with a net spacing check, kit cells,
+device cells from Magic's sky130 procedures, placement, wiring and tracks."""
 import os
 import pathlib
 import subprocess
@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEVICE_DIR = ROOT / "build" / "layout" / "devices"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
+KIT_GDS = pathlib.Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -115,6 +116,99 @@ def tap_strip(cell, x0, y0, x1, y1, kind, contacts=None):
             rect(cell, cut, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
 
 
+class Drawing:
+    """Rectangles drawn for the net in `net`, kept so that `conflicts` can check them."""
+
+    SPACING = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "via1": 0.17, "via2": 0.2, "mcon": 0.19}
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.net = None
+        self.shapes = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        rect(self.cell, layer, x0, y0, x1, y1)
+        self.shapes.append((layer, (x0, y0, x1, y1), self.net))
+
+    def around(self, layer, x, y, wx, wy):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2)
+
+    def mcon(self, x, y, wide="x"):
+        self.around("mcon", x, y, 0.17, 0.17)
+        self.around("met1", x, y, *((0.29, 0.23) if wide == "x" else (0.23, 0.29)))
+
+    def via1(self, x, y, m1="y", m2="x"):
+        self.around("via1", x, y, 0.15, 0.15)
+        self.around("met1", x, y, *((0.32, 0.26) if m1 == "x" else (0.26, 0.32)))
+        self.around("met2", x, y, *((0.32, 0.26) if m2 == "x" else (0.26, 0.32)))
+
+    def via2(self, x, y, m2="x"):
+        self.around("via2", x, y, 0.2, 0.2)
+        self.around("met2", x, y, *((0.37, 0.28) if m2 == "x" else (0.28, 0.37)))
+        self.around("met3", x, y, 0.34, 0.34)
+
+    def hline(self, layer, x0, x1, y, width):
+        self.rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vline(self, layer, x, y0, y1, width):
+        self.rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def label(self, layer, text, x0, y0, x1, y1):
+        """A port: pin shape over the box, text at its centre."""
+        pin_layer, pin_type = PIN[layer]
+        xs, ys = sorted((snap(x0), snap(x1))), sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((xs[0], ys[0]), (xs[1], ys[1]), layer=pin_layer, datatype=pin_type))
+        text_layer, text_type = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                  layer=text_layer, texttype=text_type))
+
+    def conflicts(self):
+        """Pairs of shapes of different nets that touch or sit closer than the layer's spacing."""
+        found = []
+        for layer, space in self.SPACING.items():
+            shapes = sorted((shape for shape in self.shapes if shape[0] == layer and shape[2]),
+                            key=lambda shape: shape[1][0])
+            for index, (_, a, net_a) in enumerate(shapes):
+                for _, b, net_b in shapes[index + 1:]:
+                    if b[0] >= a[2] + space:
+                        break
+                    if net_a != net_b and b[1] < a[3] + space - 1e-6 and a[1] < b[3] + space - 1e-6 \
+                            and b[0] < a[2] + space - 1e-6:
+                        found.append((layer, net_a, a, net_b, b))
+        return found
+
+
+def left_edge(spans, overhang, spacing, count=None, where="tracks"):
+    """Left-edge track assignment of {net: (x0, x1)}: {net: track index}.
+
+    Nets are taken by their left ends, each on the lowest track that is free there.
+    A wire runs `overhang` past both ends of its span and keeps `spacing` from the
+    next one on its track. More than `count` tracks is an error.
+    """
+    ends, result = [], {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if x0 - overhang > end + overhang + spacing:
+                ends[index] = x1
+                result[net] = index
+                break
+        else:
+            if count is not None and len(ends) == count:
+                sys.exit(f"{where} needs more than {count} tracks at {net}")
+            ends.append(x1)
+            result[net] = len(ends) - 1
+    return result
+
+
+def kit_cells():
+    """The kit's hd standard cells by short name (inv_1, nor2_1, ...), to be referenced."""
+    library = gdstk.read_gds(str(KIT_GDS))
+    return {cell.name.replace("sky130_fd_sc_hd__", ""): cell for cell in library.cells}
+
+
 # device generation
 
 def device_name(kind, params):
@@ -187,16 +281,22 @@ class Device:
 
     MOS: `stripes` (source/drain met1, left to right; even indices are one
     side, odd the other), `gate` (the joined met1 gate bar), `ring` (the guard
-    ring's bottom met1, with viagb) or None.
+    ring's bottom met1, with viagb) or None, `top_pads` and `bottom_pads` (the
+    gate contacts above and below the diffusion, left to right), and with a
+    guard ring `ring_outline` and `ring_bottom` (its li outline and bottom side).
+    With joined_gate False the contacts are left as Magic drew them, on either
+    side, and `gate` is None.
     Resistor: `segments`, a list of (bottom pad, top pad) met1 boxes.
     MIM: `top` (met4 on the top plate), `bottom` (met4 strip on the bottom
     plate), `plate` (the met3 bottom plate).
-    Every device: `width`, `height` from its boundary (235/4).
+    Every device: `width`, `height` from its boundary (235/4), and `extent`, the
+    box round all its shapes.
     """
 
-    def __init__(self, kind, params, name=None):
+    def __init__(self, kind, params, name=None, joined_gate=True):
         self.kind = kind
         self.params = dict(params)
+        self.joined_gate = joined_gate
         self.name = name or device_name(kind, self.params)
         path = DEVICE_DIR / f"{self.name}.gds"
         if not path.exists():
@@ -208,6 +308,8 @@ class Device:
         self.cell = top[0].copy(self.name).flatten()
         if self.cell.labels:
             self.cell.remove(*self.cell.labels)
+        (left, bottom), (right, top_edge) = self.cell.bounding_box()
+        self.extent = (round(left, 4), round(bottom, 4), round(right, 4), round(top_edge, 4))
         boundary = _boxes(self.cell, "boundary")
         if boundary:
             x0, y0, x1, y1 = boundary[0]
@@ -215,6 +317,7 @@ class Device:
             (x0, y0), (x1, y1) = self.cell.bounding_box()
         self.x0, self.y0, self.width, self.height = x0, y0, x1 - x0, y1 - y0
         self.stripes, self.gate, self.ring = [], None, None
+        self.top_pads, self.bottom_pads, self.ring_outline, self.ring_bottom = [], [], None, None
         self.segments, self.top, self.bottom, self.plate = [], None, None, None
         self.ends = []
         if "fet" in kind:
@@ -246,9 +349,19 @@ class Device:
         if len(self.stripes) != self.params.get("nf", 1) + 1 or not bars:
             sys.exit(f"{self.name}: found {len(self.stripes)} stripes and {len(bars)} gate bars")
         bars.sort()
+        self.top_pads = [bar for bar in bars if bar[1] >= dy1]
+        self.bottom_pads = [bar for bar in bars if bar[3] <= dy0]
+        if self.params.get("guard"):
+            li = _boxes(self.cell, "li")
+            x0, y0 = min(box[0] for box in li), min(box[1] for box in li)
+            x1, y1 = max(box[2] for box in li), max(box[3] for box in li)
+            self.ring_outline = (x0, y0, x1, y1)
+            self.ring_bottom = next((box for box in li if box[1] == y0 and box[0] == x0 and box[2] == x1), None)
+        if not self.joined_gate:
+            return
         # join the finger contacts into one bar at the bottom (botc) or top
-        low = [bar for bar in bars if bar[3] <= dy0]
-        if low and any(bar[1] >= dy1 for bar in bars):
+        low = self.bottom_pads
+        if low and self.top_pads:
             # short multi-finger gates get contacts on alternate sides, which one bar would leave open
             sys.exit(f"{self.name}: gate contacts on both sides of the diffusion")
         bars = low or bars
@@ -355,7 +468,7 @@ class Placed:
 
     @property
     def gate(self):
-        return self.box(self.device.gate)
+        return self.box(self.device.gate) if self.device.gate else None
 
     @property
     def ring(self):
