@@ -124,7 +124,8 @@ In the first core the MIM bottom plate was open because the VSS spine stopped
 below its met4 strap, and in steer MNKD's drain bar reached the VDDA strap with no
 via2. The spine now reaches the strap, and the via2s were added. Short gates with
 several fingers get their contacts on alternate sides from Magic's generator, so
-layout/devices.py now refuses such a device rather than join only one side.
+layout/geometry.py now refuses such a device rather than join only one side (steer
+reads its devices with their gate contacts as drawn and joins both sides through met3).
 
 ## Channel bench timed out on the extracted core
 
@@ -331,3 +332,10 @@ to 7.8 minutes), and the recovery bench, at reltol 1e-4, starts only once the ru
 the locked rows free their cores, 6.9 minutes in. KLU shortened that bench to 390 s
 but moved its figure by 0.022 LSB, so it was not taken. No fix is in yet; the aim
 stands on signoff/pending.
+
+## Planted CAP-via slip stopped applying
+
+When the layout scripts moved onto one geometry module, the core's planted slip
+(tests/faults/cap_via_missing.patch) still named the old module alias in its context
+lines, so it no longer applied and the core's configuration failed its faults check.
+The patch now follows core.py's current calls, and LVS catches the slip again.
