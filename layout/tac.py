@@ -86,9 +86,16 @@ def via_array(cell, x0, y0, x1, y1, lower, upper):
             geo.via(cell, x, y, lower, upper)
 
 
-def drop(cell, x, y, lower, upper):
-    """One via stack with pads on every metal between."""
-    geo.via(cell, x, y, lower, upper)
+def hseg(cell, layer, x0, x1, y, width=WIRE):
+    """A horizontal wire with square ends half its width past both points, so that jogs meet
+    without notches."""
+    x0, x1 = sorted((x0, x1))
+    geo.hwire(cell, layer, x0 - width / 2, x1 + width / 2, y, width)
+
+
+def vseg(cell, layer, x, y0, y1, width=WIRE):
+    y0, y1 = sorted((y0, y1))
+    geo.vwire(cell, layer, x, y0 - width / 2, y1 + width / 2, width)
 
 
 class Macro:
@@ -158,12 +165,12 @@ class Macro:
         # CHG and RUN up to the channel, along it and up into the core's pins
         for net, track in zip(("CHG", "RUN"), self.channel):
             riser, y = self.risers[net]
-            geo.vwire(top, "met3", riser, y, track, WIRE)
+            vseg(top, "met3", riser, y, track)
             geo.via(top, riser, track, "met3", "met4")
             _, pin_x, pin_y = core.pin(net)
-            geo.hwire(top, "met4", pin_x, riser, track, WIRE)
+            hseg(top, "met4", pin_x, riser, track)
             geo.via(top, pin_x, track, "met3", "met4")
-            geo.vwire(top, "met3", pin_x, track, pin_y, WIRE)
+            vseg(top, "met3", pin_x, track, pin_y)
 
         # START and STOP down to the south edge
         self.south_pins = {}
@@ -180,7 +187,7 @@ class Macro:
 
     def stub(self, x_from, x_to, y):
         """A met4 jog along y between two met3 points, with a via3 at each end."""
-        geo.hwire(self.top, "met4", x_from, x_to, y, WIRE)
+        hseg(self.top, "met4", x_from, x_to, y)
         for x in (x_from, x_to):
             geo.via(self.top, x, y, "met3", "met4")
 
@@ -222,11 +229,11 @@ class Macro:
         low = geo.snap(plate[3] + GAP / 2)
         for block, net, y in ((rstmux, "VREF", low), (comp, "INN", middle)):
             _, x, pin_y = block.pin(net)
-            if x > cap_x - 2.0 or (block is comp and x > inp_x - 2.0):
+            if x > cap_x - 1.2 or (block is comp and x > inp_x - 1.2):
                 sys.exit(f"{block.name}'s {net} is not west of CAP")
             geo.via(top, self.vref_x, y, "met3", "met4")
-            geo.hwire(top, "met4", self.vref_x, x, y, WIRE)
-            geo.vwire(top, "met4", x, y, pin_y, WIRE)
+            hseg(top, "met4", self.vref_x, x, y)
+            vseg(top, "met4", x, y, pin_y)
             geo.via(top, x, pin_y, "met3", "met4")
         self.vref_low = low
 
@@ -243,15 +250,15 @@ class Macro:
                 geo.via(top, x, y, "met3", "met4")
                 if net in spines:
                     geo.via(top, spines[net], y, "met3", "met4")
-                    geo.hwire(top, "met4", spines[net], x, y, WIRE)
+                    hseg(top, "met4", spines[net], x, y)
                 elif net == "RST":
                     geo.via(top, self.rst_riser, y, "met3", "met4")
-                    geo.hwire(top, "met4", x, self.rst_riser, y, WIRE)
+                    hseg(top, "met4", x, self.rst_riser, y)
                     self.rst_top = max(getattr(self, "rst_top", y), y)
                 else:
                     self.east_pins.setdefault(net, []).append((x, y))
         _, y = self.risers["RST"]
-        geo.vwire(top, "met3", self.rst_riser, y, self.rst_top, WIRE)
+        vseg(top, "met3", self.rst_riser, y, self.rst_top)
 
         # CMP up from comp's north edge, then east
         _, x, y = comp.pin("CMP")
@@ -293,7 +300,7 @@ class Macro:
         # VREF column and CMP to their edges
         self.north("VREF", self.vref_x, self.vref_low)
         x, turn, y = self.cmp
-        geo.vwire(top, "met3", x, y, turn, WIRE)
+        vseg(top, "met3", x, y, turn)
         geo.via(top, x, turn, "met3", "met4")
         self.east("CMP", x, turn)
         for net, points in self.east_pins.items():

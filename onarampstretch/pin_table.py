@@ -100,13 +100,14 @@ def table(path):
         if len(edges) == 1:
             side = edges[0]
             at = [shape for shape in shapes if sides([shape], width, height)][0]
-            position = f"{(at[1] + at[3]) / 2 if side in ('south', 'north') else (at[2] + at[4]) / 2:.2f}"
+            low, high = (at[1], at[3]) if side in ("south", "north") else (at[2], at[4])
+            position = f"{low:.2f} to {high:.2f}"
         else:
             side, position = ("all four (ring)" if len(edges) == 4 else ", ".join(edges)), ""
         rows.append((pin, ", ".join(layers), side, position, order[edges[0]] if len(edges) == 1 else -1))
-    rows.sort(key=lambda row: (row[4], float(row[3] or 0)))
+    rows.sort(key=lambda row: (row[4], float(row[3].split()[0]) if row[3] else 0.0))
     lines = [BEGIN, "", f"{name} is {width:.2f} by {height:.2f} um ({width * height:,.0f} um2).", "",
-             "| Pin | Layer | Side | Position along the side (um) |", "|---|---|---|---|"]
+             "| Pin | Layer | Side | Span along the side (um) |", "|---|---|---|---|"]
     lines += [f"| {pin} | {layer} | {side} | {position} |" for pin, layer, side, position, _ in rows]
     return "\n".join(lines + ["", END])
 

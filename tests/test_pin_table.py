@@ -18,9 +18,9 @@ def rows(block):
 
 def test_sides_and_positions():
     found = rows(pin_table.table(CASES / "four_sides.lef"))
-    assert found["A"] == ["met3", "south", "5.00"]
-    assert found["B"] == ["met4", "east", "3.00"]
-    assert found["C"] == ["met3", "north", "12.00"]
+    assert found["A"] == ["met3", "south", "4.80 to 5.20"]
+    assert found["B"] == ["met4", "east", "2.80 to 3.20"]
+    assert found["C"] == ["met3", "north", "11.80 to 12.20"]
     assert found["VDD"] == ["met4", "all four (ring)", ""]
 
 
@@ -50,7 +50,7 @@ def test_block_replaced_between_markers(tmp_path):
     page.write_text(f"# Datasheet\n\n{pin_table.BEGIN}\nold\n{pin_table.END}\n\nmore\n")
     assert pin_table.main([str(CASES / "four_sides.lef"), "--write", str(page)]) == 0
     text = page.read_text()
-    assert "old" not in text and "| B | met4 | east | 3.00 |" in text and text.endswith("\nmore\n")
+    assert "old" not in text and "| B | met4 | east | 2.80 to 3.20 |" in text and text.endswith("\nmore\n")
 
 
 def test_missing_markers_fail(tmp_path):
