@@ -16,6 +16,5 @@ XMTN fol TEST ATEST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMTP fol test_b ATEST VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low vt, the standard pMOS is off near 0.9 V at ss_cold
 XMIP test_b TEST VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ TEST inverter, static, minimum size
 XMIN test_b TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-C_atest ATEST VSS 20f   $ route to the ATEST pad
 
 .ends rstmux

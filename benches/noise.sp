@@ -39,6 +39,7 @@ Vcmp_hold cmp 0 dc 0
 * loads
 Ccmp cmp 0 10f
 Catest atest 0 2p
+Cpad_atest atest 0 20f   $ route to the ATEST pad, outside the block
 Cvbn vbn 0 50f
 Cvbnc vbnc 0 50f
 

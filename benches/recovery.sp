@@ -59,6 +59,7 @@ Cload_busy busy 0 10f
 Cload_ovf ovf 0 10f
 Cload_tdo tdo 0 10f
 Cload_atest atest 0 2p
+Cpad_atest atest 0 20f   $ route to the ATEST pad, outside the block
 Cload_vbn vbn 0 50f
 Cload_vbnc vbnc 0 50f
 

@@ -33,6 +33,7 @@ Xhigh_buffer high_src 0 0 vddd vddd high sky130_fd_sc_hd__buf_2
 * overflow or RST_N can leave CAP.
 XCAP cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XRESET vdda 0 cap vref rst low vbn atest_reset rstmux
+Cpad_atest_reset atest_reset 0 20f   $ route to the ATEST pad, outside the block
 XCOMP vdda 0 cap vref vbn cmp rst comp
 .param cap_start=0.445
 .ic v(cap)={cap_start}
@@ -42,10 +43,12 @@ Vhold cap_hold 0 0.75
 XFOLLOW vdda 0 cap_hold vref low high vbn atest rstmux
 Cload atest 0 2p
 Rload atest 0 1meg
+Cpad_atest atest 0 20f   $ route to the ATEST pad, outside the block
 
 * leakage: RST and TEST low, CAP held at 1.13 V
 Vleak cap_leak 0 1.13
 XLEAK vdda 0 cap_leak vref low low vbn atest_leak rstmux
+Cpad_atest_leak atest_leak 0 20f   $ route to the ATEST pad, outside the block
 
 .save v(cap) v(rst) v(vdda) v(atest) v(cap_hold) i(vleak)
 

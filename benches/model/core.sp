@@ -38,6 +38,7 @@ Cwire_cmp cmp 0 15f
 Cwire_start start 0 10f
 Cwire_stop stop 0 10f
 Cload_atest atest 0 2p
+Cpad_atest atest 0 20f   $ route to the ATEST pad, outside the block
 Cload_vbn vbn 0 50f
 Cload_vbnc vbnc 0 50f
 
