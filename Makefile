@@ -9,7 +9,7 @@ MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff results readme clean
+.PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff results readme pins clean
 
 all: rtl layout lean
 
@@ -66,6 +66,7 @@ RUN ?= build/signoff/onarampstretch
 plots: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png --width 800
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/gate.gds doc/plots/gate_layout.png --width 800
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tac.gds doc/plots/tac_layout.png --width 800
 	$(PYTHON) -m onarampstretch.datasheet_plots $(RUN) --out doc/plots
 	$(PYTHON) -m onarampstretch.model --corner ss --params $(RUN)/spec/model/ss_cold/model_params.json \
 	  --params $(RUN)/spec/model/ss_hot/model_params.json --plot doc/plots/model_inl_dnl.png
@@ -138,6 +139,10 @@ RESULTS = $(PYTHON) -m onarampstretch.results_table --config $(CONFIG) --folder 
 results:
 	$(RESULTS) > build/results.md
 	cat build/results.md
+
+# the macro's pin table in the datasheet, from its LEF
+pins: build/layout/tac.lef
+	$(PYTHON) -m onarampstretch.pin_table $< --write doc/datasheet.md
 
 readme:
 	$(RESULTS) --write README.md --write doc/datasheet.md

@@ -66,6 +66,26 @@ class Block:
         layer, x, y = self.local_pins[net]
         return layer, geo.snap(x + self.dx), geo.snap(y + self.dy)
 
+    def strap_point(self, net, taken):
+        """A point on the met3 strap under a supply's label, at least 1 um in y from the taken ys."""
+        _, lx, ly = self.local_pins[net]
+        flat = self.cell.copy("probe").flatten()
+        straps = [polygon.bounding_box() for polygon in flat.polygons
+                  if (polygon.layer, polygon.datatype) == geo.LAYER["met3"]]
+        straps = [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in straps if x0 <= lx <= x1 and y0 <= ly <= y1]
+        if not straps:
+            sys.exit(f"{self.name}'s {net} label is on no met3 strap")
+        x0, y0, x1, y1 = max(straps, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+        if y1 - y0 > x1 - x0:
+            x, candidates = (x0 + x1) / 2, [y0 + 1.0 + 0.5 * n for n in range(int((y1 - y0 - 2.0) / 0.5) + 1)]
+        else:
+            x, candidates = lx, [(y0 + y1) / 2]
+        for y in candidates:
+            if all(abs(y + self.dy - other) >= 1.0 for other in taken):
+                taken.append(geo.snap(y + self.dy))
+                return geo.snap(x + self.dx), geo.snap(y + self.dy)
+        sys.exit(f"{self.name}'s {net} strap has no point clear of the other pins")
+
     def edge(self, net):
         _, x, y = self.pin(net)
         x0, y0, x1, y1 = self.box
@@ -104,7 +124,22 @@ class Macro:
         self.top = gdstk.Cell("tac")
         self.library.add(self.top)
         self.blocks = {name: Block(self.library, name) for name in BLOCKS}
+        self.check_labels()
         self.pins = {}       # net -> (layer, x, y, side)
+
+    def check_labels(self):
+        """Stops on one label text on two blocks' inner nets. Magic's flat extraction joins
+        labels of one name, case aside, so core's TAIL and a comparator net called tail would
+        become one net."""
+        owners = {}
+        shared = set(PORTS) | {"CHG", "RUN", "RST", "CAP", "INP", "INN"}
+        for block in self.blocks.values():
+            for text in block.local_pins:
+                if text.upper() in shared:
+                    continue
+                if text.upper() in owners and owners[text.upper()] != block.name:
+                    sys.exit(f"label {text} names an inner net of both {owners[text.upper()]} and {block.name}")
+                owners[text.upper()] = block.name
 
     # placement
 
@@ -225,7 +260,7 @@ class Macro:
         geo.vwire(top, "met4", inp_x, middle, inp_y + 0.6, 1.2)
 
         # VREF: a met3 column west of the blocks, met4 in the gaps to the south-edge pins
-        self.vref_x = geo.snap(min(rstmux.box[0], comp.box[0]) - 1.5)
+        self.vref_x = geo.snap(min(rstmux.box[0], comp.box[0]) - 3.0)
         low = geo.snap(plate[3] + GAP / 2)
         for block, net, y in ((rstmux, "VREF", low), (comp, "INN", middle)):
             _, x, pin_y = block.pin(net)
@@ -237,16 +272,26 @@ class Macro:
             geo.via(top, x, pin_y, "met3", "met4")
         self.vref_low = low
 
-        # west-edge pins: bias and supplies across from the spines, the rest from the east edge
+        # west-edge pins: bias and supplies across from the spines, the rest from the east edge.
+        # Signal pins on met2 are carried out of the block before they go up, because the
+        # blocks keep met3 supply straps along that edge.
         self.east_pins = {}
         spines = {net: core.pin(net)[1] for net in ("VDDA", "VSS", "VBN")}
         for block in (rstmux, comp):
+            points = {}
             for net in block.local_pins:
-                if block.edge(net) != "west" or net in ("VREF", "INN"):
-                    continue
                 layer, x, y = block.pin(net)
-                if layer != "met3":
-                    geo.via(top, x, y, layer, "met3")
+                if block.edge(net) != "west" or net in ("VREF", "INN") or net in ("VDDA", "VSS"):
+                    continue
+                if layer != "met2":
+                    sys.exit(f"{block.name}'s {net} is expected on met2 at the west edge")
+                out = geo.snap(block.box[0] - 1.2)
+                hseg(top, "met2", out, x, y, 0.3)
+                geo.via(top, out, y, "met2", "met3", upper_pad=(0.62, 0.4))
+                points[net] = (out, y)
+            for net in ("VDDA", "VSS"):
+                points[net] = block.strap_point(net, [y for _, y in points.values()])
+            for net, (x, y) in points.items():
                 geo.via(top, x, y, "met3", "met4")
                 if net in spines:
                     geo.via(top, spines[net], y, "met3", "met4")
@@ -354,7 +399,6 @@ class Macro:
 
     def finish(self):
         x0, y0, x1, y1 = self.outline
-        geo.rect(self.top, "boundary", x0, y0, x1, y1)
         missing = [net for net in PORTS if net not in self.pins]
         if missing:
             sys.exit(f"tac ports without a pin: {' '.join(missing)}")
