@@ -22,7 +22,7 @@ build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/layout/core.gds build/layout/gate.gds
+layout: build/layout/core.gds build/layout/gate.gds build/layout/comp.gds
 
 build/layout/steer.gds: layout/steer.py layout/geometry.py analog/steer.spice
 	$(PYTHON) layout/steer.py
@@ -33,10 +33,13 @@ build/layout/gate.gds: layout/gate.py layout/steer.py analog/gate.spice
 build/layout/core.gds: layout/core.py layout/geometry.py build/layout/steer.gds
 	$(PYTHON) layout/core.py
 
+build/layout/comp.gds: layout/comp.py layout/geometry.py analog/comp.spice
+	$(PYTHON) layout/comp.py
+
 # The configurations simulate these lean netlists of the drawn cells. Magic's own extraction
 # comes from layout/magic.toml, which names no extracted netlist: where that key is set,
 # signoff extract copies the project's netlist in place of Magic's.
-lean: build/lean/core.spice build/lean/gate.spice
+lean: build/lean/core.spice build/lean/gate.spice build/lean/comp.spice
 
 build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.spice)
 	$(SIGNOFF) extract layout/magic.toml $* --to build/magic
@@ -44,7 +47,7 @@ build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.sp
 build/lean/%.spice: build/magic/%.spice onarampstretch/lean_netlist.py
 	$(PYTHON) -m onarampstretch.lean_netlist $< $@
 
-.SECONDARY: build/magic/core.spice build/magic/gate.spice
+.SECONDARY: build/magic/core.spice build/magic/gate.spice build/magic/comp.spice
 
 # needs KLayout's Python module
 # RUN names the signoff out folder that the datasheet's curves come from
