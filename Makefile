@@ -23,7 +23,7 @@ build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/layout/core.gds build/layout/gate.gds build/layout/rstmux.gds build/layout/tac.gds build/layout/tac.lef
+layout: build/layout/core.gds build/layout/gate.gds build/layout/rstmux.gds build/layout/comp.gds build/layout/tac.gds build/layout/tac.lef
 
 build/layout/steer.gds: layout/steer.py layout/geometry.py analog/steer.spice
 	$(PYTHON) layout/steer.py
@@ -37,6 +37,9 @@ build/layout/core.gds: layout/core.py layout/geometry.py build/layout/steer.gds
 build/layout/rstmux.gds: layout/rstmux.py layout/geometry.py analog/rstmux.spice
 	$(PYTHON) layout/rstmux.py
 
+build/layout/comp.gds: layout/comp.py layout/geometry.py analog/comp.spice
+	$(PYTHON) layout/comp.py
+
 # the macro from the four drawn blocks, and its LEF abstract through Magic
 build/layout/tac.gds: layout/tac.py layout/geometry.py build/layout/core.gds build/layout/gate.gds \
 	  build/layout/rstmux.gds build/layout/comp.gds
@@ -48,7 +51,7 @@ build/layout/tac.lef: build/layout/tac.gds layout/lef.tcl
 # The configurations simulate these lean netlists of the drawn cells. Magic's own extraction
 # comes from layout/magic.toml, which names no extracted netlist: where that key is set,
 # signoff extract copies the project's netlist in place of Magic's.
-lean: build/lean/core.spice build/lean/gate.spice build/lean/rstmux.spice build/lean/tac.spice
+lean: build/lean/core.spice build/lean/gate.spice build/lean/rstmux.spice build/lean/comp.spice build/lean/tac.spice
 
 build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.spice)
 	$(SIGNOFF) extract layout/magic.toml $* --to build/magic
@@ -56,7 +59,7 @@ build/magic/%.spice: build/layout/%.gds layout/magic.toml $(wildcard analog/*.sp
 build/lean/%.spice: build/magic/%.spice onarampstretch/lean_netlist.py
 	$(PYTHON) -m onarampstretch.lean_netlist $< $@
 
-.SECONDARY: build/magic/core.spice build/magic/gate.spice build/magic/rstmux.spice build/magic/tac.spice
+.SECONDARY: build/magic/core.spice build/magic/gate.spice build/magic/rstmux.spice build/magic/comp.spice build/magic/tac.spice
 
 # needs KLayout's Python module
 # RUN names the signoff out folder that the datasheet's curves come from
