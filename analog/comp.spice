@@ -8,12 +8,12 @@ XMNB2 pbias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 XMPB pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.6 uA/um, long to match the tail
 
 * tail, two units (12.5 uA)
-XMPT1 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Vdsat near 0.2 V
-XMPT2 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT1 preamp_tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Vdsat near 0.2 V
+XMPT2 preamp_tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamp
-XM1 pre_p INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 0.3 uA/um, gm/ID 13, low vt leaves the tail 0.5 V at ss_cold
-XM2 pre_n INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1 pre_p INP preamp_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 0.3 uA/um, gm/ID 13, low vt leaves the tail 0.5 V at ss_cold
+XM2 pre_n INN preamp_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM3 pre_p pre_p VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ diode load, 2 uA/um, holds pre_p near 0.7 V
 XM4 pre_n pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

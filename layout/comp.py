@@ -254,11 +254,11 @@ def build():
     x_in = ring_x0 + STRIP + 0.9
 
     # rows, bottom up
-    tail = [dummy(PFET, "VDDA", 4, 2), Unit("XMPT1", PFET, "tail", "pbias", "VDDA", 4, 2),
-            Unit("XMPB", PFET, "pbias", "pbias", "VDDA", 4, 2), Unit("XMPT2", PFET, "tail", "pbias", "VDDA", 4, 2),
+    tail = [dummy(PFET, "VDDA", 4, 2), Unit("XMPT1", PFET, "preamp_tail", "pbias", "VDDA", 4, 2),
+            Unit("XMPB", PFET, "pbias", "pbias", "VDDA", 4, 2), Unit("XMPT2", PFET, "preamp_tail", "pbias", "VDDA", 4, 2),
             dummy(PFET, "VDDA", 4, 2)]
     pair = [dummy(PFET_LVT, "VDDA", 5, 1)]
-    pair += [Unit(name, PFET_LVT, drain, gate, "tail", 5, 1, nf=2)
+    pair += [Unit(name, PFET_LVT, drain, gate, "preamp_tail", 5, 1, nf=2)
              for name, drain, gate in (("XM1", "pre_p", "INP"), ("XM2", "pre_n", "INN"),
                                        ("XM2", "pre_n", "INN"), ("XM1", "pre_p", "INP"))]
     pair.append(dummy(PFET_LVT, "VDDA", 5, 1))
@@ -381,8 +381,8 @@ def build():
             stripe_via(sheet, unit, index, tail_y)
     for unit in (tail[1], tail[3]):
         stripe_via(sheet, unit, 1, tail_y)
-    track(sheet, "tail", tail_y, tail[1].stripe_x(1) - 0.2, pair[-2].stripe_x(2) + 0.2)
-    inner_label(sheet, "tail", pair[1].stripe_x(2), tail_y)
+    track(sheet, "preamp_tail", tail_y, tail[1].stripe_x(1) - 0.2, pair[-2].stripe_x(2) + 0.2)
+    inner_label(sheet, "preamp_tail", pair[1].stripe_x(2), tail_y)
     diode(sheet, tail[2])
     for unit in tail[1:-1]:
         gate_via(sheet, unit)

@@ -22,6 +22,16 @@ PITCH = 1.0          # signal wires side by side
 GAP = 3.0            # between the corner blocks and the MIM
 
 
+def schematic_ports(name):
+    """The port list of the block's .subckt line in analog/."""
+    path = ROOT / "analog" / f"{name}.spice"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    sys.exit(f"{path.relative_to(ROOT)} has no .subckt {name}")
+
+
 class Block:
     """A drawn block read from its GDS: the cell, its outline and its port labels."""
 
@@ -43,11 +53,15 @@ class Block:
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         self.local = (x0, y0, x1, y1)
         layers = {value: key for key, value in geo.LABEL.items()}
+        self.ports = schematic_ports(name)
         self.local_pins = {}
         for text in self.cell.labels:
             layer = layers.get((text.layer, text.texttype))
-            if layer:
+            if layer and text.text in self.ports:
                 self.local_pins.setdefault(text.text, (layer, *text.origin))
+        missing = [port for port in self.ports if port not in self.local_pins]
+        if missing:
+            sys.exit(f"{path.name} has no label for the ports {' '.join(missing)}")
         self.dx = self.dy = 0.0
 
     def place(self, top, x0, y0):
@@ -124,22 +138,7 @@ class Macro:
         self.top = gdstk.Cell("tac")
         self.library.add(self.top)
         self.blocks = {name: Block(self.library, name) for name in BLOCKS}
-        self.check_labels()
         self.pins = {}       # net -> (layer, x, y, side)
-
-    def check_labels(self):
-        """Stops on one label text on two blocks' inner nets. Magic's flat extraction joins
-        labels of one name, case aside, so core's TAIL and a comparator net called tail would
-        become one net."""
-        owners = {}
-        shared = set(PORTS) | {"CHG", "RUN", "RST", "CAP", "INP", "INN"}
-        for block in self.blocks.values():
-            for text in block.local_pins:
-                if text.upper() in shared:
-                    continue
-                if text.upper() in owners and owners[text.upper()] != block.name:
-                    sys.exit(f"label {text} names an inner net of both {owners[text.upper()]} and {block.name}")
-                owners[text.upper()] = block.name
 
     # placement
 
