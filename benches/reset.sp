@@ -25,17 +25,17 @@ Xhigh_buffer high_src 0 0 vddd vddd high sky130_fd_sc_hd__buf_2
 
 * Settling, comparator input attached. The first run starts CAP where a normal rundown
 * leaves it as RST rises. CAP falls at 2.08 mV/ns through the comparator's falling trip
-* and delay (8.66 ns from VREF, the worst corner of the comp bench, ss_hot), then for up to
-* three clock cycles in the two synchroniser stages and the latch cycle (12 ns), and about
-* 2 ns more from the latching edge through the controller's output, ARM and the gate to
-* RST: 22.7 ns, 47 mV below VREF. We start it 55 mV below, which leaves a sixth for the
-* MIM's spread of the slope. The second run starts at the top of the swing, where an
+* and delay (10.92 ns from VREF on the drawn comparator, the worst corner of its own
+* configuration, ss_hot), then for up to three clock cycles in the two synchroniser stages
+* and the latch cycle (12 ns), and about 2 ns more from the latching edge through the
+* controller's output, ARM and the gate to RST: 24.9 ns, 52 mV below VREF. We start it
+* 60 mV below, which leaves a sixth for the MIM's spread of the slope. The second run starts at the top of the swing, where an
 * overflow or RST_N can leave CAP.
 XCAP cap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XRESET vdda 0 cap vref rst low vbn atest_reset rstmux
 Cpad_atest_reset atest_reset 0 20f   $ route to the ATEST pad, outside the block
 XCOMP vdda 0 cap vref vbn cmp rst comp
-.param cap_start=0.445
+.param cap_start=0.44
 .ic v(cap)={cap_start}
 
 * follower: CAP held by a source, TEST high, ATEST into 2 pF and 1 Mohm

@@ -210,7 +210,8 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - medium
      - One VREF network in every deck (benches/vref.inc), with the source at
        100 ohm; ten RESET cycles after an overflow or RST_N; the reset row from
-       55 mV below VREF and an own row from 1.13 V; the VREF condition in the
+       60 mV below VREF (55 mV before the comparator was drawn, whose delay grew)
+       and an own row from 1.13 V; the VREF condition in the
        datasheet.
      - reset bench (reset_settling, reset_settling_long); logic bench, RESET
        length after trips, overflows and RST_N; recovery bench (reset_recovery)
