@@ -84,13 +84,14 @@ Raw codes of the channel bench's five intervals:
 <!-- end of results table -->
 
 The table is signoff/onarampstretch.toml's spec/table.md from the CI run it names,
-written here by `make readme`. The core (runsrc, chgsrc, steer and the MIM
-capacitor) and the interval gate are simulated as lean netlists of their extracted
-layouts; rstmux, comp and the kit buffers are schematics, and signoff marks a row
-"on the schematic" whenever any cell of its bench is one. signoff/core.toml and
-signoff/gate.toml judge the drawn core and gate alone (DRC, LVS and their rows),
-and signoff/core.toml and signoff/onarampstretch.toml plant faults that their
-checks must catch.
+written here by `make readme`. Every analog block is drawn. The decks that hold the
+whole channel simulate the analog macro tac (core, interval gate, rstmux, comp and
+the wires between them) as the lean netlist of its extracted layout, and the block
+benches simulate each block's own; the controller runs in Icarus. signoff/core.toml,
+gate.toml, comp.toml and rstmux.toml judge each drawn block alone (DRC, LVS and one
+row), and signoff/tac.toml judges the macro (DRC, LVS, its LEF and its capture
+offset from its own pins). signoff/core.toml, tac.toml and onarampstretch.toml plant
+faults that their checks must catch.
 
 doc/verification.md holds the verification records: the planted faults, the
 figures that sit close to their limits, mismatch, the production test, the crossed
@@ -118,6 +119,13 @@ ten after an overflow or RST_N, which clears the gate and closes the reset switc
 comp holds CMP low while that switch is closed. TEST is taken into the mode only in
 a RESET cycle. In ngspice the controller runs in Icarus through d_cosim; it goes
 through the kit's stock OpenROAD flow on its own.
+
+The analog blocks are drawn by scripts on one geometry module (layout/geometry.py),
+and layout/tac.py places them into the macro with straight wires: the gate under
+steer's driver row, rstmux and comp over the MIM in the core's top-right corner so
+that CAP runs straight up from the plate through the reset switch into the
+comparator, away from CHG, RUN, CLK and START, and VDDA and VSS rings round it all.
+The macro's LEF comes from Magic, and the datasheet lists its pins.
 
 No block is self-biased: every bias derives from IREF, so no start-up bench is
 needed. A1, the regulation amplifier of the charge source, is the only feedback
@@ -147,6 +155,8 @@ everything that failed is on signoff/pending.
     make flow      # the controller through the kit's stock OpenROAD flow: violations, slack and power
     make plots     # the datasheet's plots, from the signoff run named by RUN
     make lean      # the layouts, Magic's extraction and the lean netlists that every bench simulates
+    make layout    # the drawn blocks, the macro build/layout/tac.gds and its LEF build/layout/tac.lef
+    make pins      # the macro's pin table in the datasheet, from its LEF
     make test      # builds the controller, the layouts and the lean netlists, runs pytest and `signoff run` on every configuration in signoff/, then prints the results table
     make results   # the results table of the last `signoff run`, from its spec/table.md, spec/values.csv and report.json
     make readme RUN_NAME="CI run of abc1234, 2026-12-21"   # writes that table into this README and the datasheet
@@ -169,13 +179,13 @@ default). `make test` is what CI runs (`.ci/run`).
 
 | Folder | Contents |
 |---|---|
-| analog/ | one hand-written SPICE subcircuit a block: runsrc, chgsrc, steer, core, rstmux, comp, gate, ctrl (the d_cosim wrapper) and the top level onarampstretch |
+| analog/ | one hand-written SPICE subcircuit a block: runsrc, chgsrc, steer, core, rstmux, comp, gate, the macro tac, ctrl (the d_cosim wrapper) and the top level onarampstretch |
 | rtl/ | the controller (ctrl.sv), its d_cosim wrapper and the interval gate as kit cells (gate.sv) |
 | benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's own decks (it runs the noise bench itself) |
 | onarampstretch/ | Python: the error-and-noise model and its bench, channel and tester measurements, flow reports, the noise estimate, device tables, photon times, the datasheet plots, the lean netlists of the drawn cells, the table of the one-conversion trials and the results table |
-| layout/ | the drawing scripts of the core (core.py, steer.py, with devices.py and tracks.py) and of the gate (gate.py), plot.py for the layout pictures, and magic.toml, which gives Magic's own extraction to the lean netlists |
+| layout/ | geometry.py, shared by the drawing scripts of the core (core.py, steer.py), the gate (gate.py), rstmux (rstmux.py) and comp (comp.py); tac.py, which assembles the macro, and lef.tcl, which writes its LEF through Magic; plot.py for the layout pictures, and magic.toml, which gives Magic's own extraction to the lean netlists |
 | flow/ | the controller's ORFS configuration, constraints, activity testbench and the flow script |
-| signoff/ | the sign-off configurations (onarampstretch.toml, core.toml, gate.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (onarampstretch.toml; core.toml, gate.toml, rstmux.toml and comp.toml for the drawn blocks; tac.toml for the macro), the locked limits and the pending list |
 | crossed/, tester/, accuracy/ | configurations run outside CI: the crossed corners, the production procedure and the one-conversion decks that chose the whole-channel tolerances |
 | tests/ | pytest files, their cases, the controller's Icarus bench and the planted faults |
 | doc/ | datasheet, verification records, design review table, design failures, crossed corners, simulation settings, device tables and plots |

@@ -30,8 +30,12 @@ capacitor voltage and the raw count.
 
 runsrc, chgsrc, steer and the MIM capacitor form the drawn core. The interval
 gate is fourteen kit standard cells placed and wired by a script, with no clock
-tree between the CLK and PHOTON pins and its flip-flops. The controller is
-synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
+tree between the CLK and PHOTON pins and its flip-flops. rstmux and comp are drawn
+too, and the four blocks are assembled into one analog macro, tac, with straight
+wires between them, VDDA and VSS rings and every pin on its boundary. The
+controller is synthesisable SystemVerilog and goes through the kit's stock OpenROAD
+flow as a separate block, which meets the macro at ARM, HOLD, TMODE, START, STOP
+and CMP.
 
 ## Pins
 
@@ -52,6 +56,42 @@ synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
 | TDO | out | raw count in test mode, most significant bit first, one bit a clock from VALID |
 | ATEST | out | CAP through the test follower, in test mode |
 | VBN, VBNC | out | rundown gate biases, for a second channel |
+
+### Macro pins
+
+The analog macro tac holds everything but the controller. Its LEF comes from
+`make layout` (build/layout/tac.lef), and the table below is written from it by
+`make pins`. The logic inputs and START and STOP leave the south edge next to the
+interval gate, the bias pins and VREF the north edge over the core's bias spines,
+and TEST, ATEST and CMP the east edge. VDDA is the outer ring and VSS the inner
+one, each with its pin on the north side.
+
+<!-- pin table: written by `make pins` (onarampstretch/pin_table.py) from the macro's LEF; not typed -->
+
+tac is 165.41 by 193.13 um (31,947 um2).
+
+| Pin | Layer | Side | Span along the side (um) |
+|---|---|---|---|
+| HOLD | met3 | south | 68.48 to 68.88 |
+| ARM | met3 | south | 69.48 to 69.88 |
+| TMODE | met3 | south | 70.48 to 70.88 |
+| TSTART | met3 | south | 71.48 to 71.88 |
+| PHOTON | met3 | south | 72.48 to 72.88 |
+| CLK | met3 | south | 73.48 to 73.88 |
+| VDDD | met3 | south | 74.68 to 75.08 |
+| START | met3 | south | 153.00 to 153.40 |
+| STOP | met3 | south | 154.00 to 154.40 |
+| TEST | met4 | east | 89.19 to 89.59 |
+| ATEST | met4 | east | 102.36 to 102.75 |
+| CMP | met4 | east | 151.91 to 152.31 |
+| VDDA | met4 | north | 1.66 to 84.77 |
+| VSS | met3 | north | 82.93 to 84.13 |
+| IREF | met3 | north | 88.93 to 89.33 |
+| VBN | met3 | north | 89.93 to 90.33 |
+| VBNC | met3 | north | 105.93 to 106.33 |
+| VREF | met3 | north | 112.27 to 112.67 |
+
+<!-- end of pin table -->
 
 ## Operating conditions
 
@@ -206,6 +246,11 @@ and the interval gate (73.1 by 10.3 um), both from `make layout` of that commit.
 ![Core layout](plots/core_layout.png)
 
 ![Gate layout](plots/gate_layout.png)
+
+The analog macro: the core with the gate under steer's driver row, rstmux and comp
+over the MIM capacitor in the core's top-right corner, and the VDDA and VSS rings.
+
+![Macro layout](plots/tac_layout.png)
 
 ## Limitations
 

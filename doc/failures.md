@@ -339,3 +339,35 @@ When the layout scripts moved onto one geometry module, the core's planted slip
 (tests/faults/cap_via_missing.patch) still named the old module alias in its context
 lines, so it no longer applied and the core's configuration failed its faults check.
 The patch now follows core.py's current calls, and LVS catches the slip again.
+
+## The drawn comparator was 2 ns slower
+
+The first drawing of comp took 9.66 ns at tt against 7.28 ns on the schematic, because
+outb's own capacitance costs about 0.3 ns a femtofarad, and fold ran beside it (0.9 ns
+of that from the fold-outb coupling alone). The output inverter and the hysteresis
+switches moved next to the XM7 and XM8 loads, fold and outb moved two tracks apart,
+and XMHP was turned so that its gate (CMP) no longer runs over XM15's gate (outb).
+The drawn comparator takes 9.31 ns at tt and 10.92 ns at ss_hot against the row's
+15 ns (`signoff run signoff/comp.toml`, 2026-12-21); the rest is what the common
+centroid of XM6 and XM8 needs. The reset bench started CAP 55 mV below VREF on the
+schematic's 8.66 ns, which left a twentieth of that start for the MIM's spread once
+the delay grew, so it now starts 60 mV below.
+
+## Implants and vias in the first comp and rstmux
+
+KLayout's psdm.1 failed twice: in rstmux the switch's own ring implant came 0.245 um
+from the block ring's, and in comp XMHP and XMHN sat 0.1 um apart with their p+
+implants 0.21 um apart, both against 0.38 um. rstmux's east side was widened and comp
+draws one p+ rectangle over both devices. Two drops of one net whose via2 pads nearly
+met gave an oversized merged cut (via2.1a_b) in both blocks; rstmux reuses the cut
+already there, and comp snaps every via centre to the 5 nm grid. An LVS open on hyst
+after XMHP was turned was closed with a met1 link to XMHN's source.
+
+## The first macro shorted VDDA to VSS
+
+The first assembly of tac took every label of comp and rstmux for a pin, so comp's
+inner labels (pbias, outb and the rest) were carried out to the macro's east edge as
+extra pins and the met2 stubs of its west-edge pins landed on its VDDA strap. LVS
+found VDDA, VSS and VBN joined. tac.py now takes the pins of each block from its
+schematic's port list, carries met2 pins out of the block before going up, and
+lands the supplies on their straps at points clear of the other pins.
