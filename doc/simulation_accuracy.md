@@ -1,8 +1,8 @@
 # Simulation settings of the whole-channel decks
 
 The whole-channel decks (channel, latency, power, tester, recovery and the model
-bench's five intervals) simulate the extracted core and gate, the comparator, the
-reset switch and the controller in Icarus for up to 4.3 us. They set the CI time, and
+bench's five intervals) simulate the extracted analog macro (core, gate, comparator
+and reset switch) and the controller in Icarus for up to 4.3 us. They set the CI time, and
 their numerical error is what the model row and the second-photon row see first. This
 record says how their settings were chosen and what they cost.
 
@@ -107,6 +107,24 @@ points, because its figure is an average over 2 us. The recovery deck's photons 
 BUSY, so no points can be placed ahead of them; accuracy/recovery.sh runs it as CI does
 and again at the reference tolerances, and its figures are compared below.
 
+## Settings on the drawn macro
+
+Once comp and rstmux were drawn and the four blocks assembled into the macro tac, the
+whole-channel decks simulate the lean netlist of the macro's flat extraction: 464
+devices in Magic's netlist, 310 after the shorted dummies are dropped and parallel
+fingers merged (the core's 107, the gate's 178, comp's 17 and rstmux's 8), with 2443 fF
+of wiring. The one-conversion check was repeated on it. The reference (reltol 1e-4,
+the kit's charge tolerance, no forced points) ran at commit 38971b8 and the channel's
+setting at d6012a4, on the same circuit and layout (`accuracy/run.sh SETTING
+tt,ss_cold`, 2026-12-21, the reference four runs at a time, the setting ten).
+
+| Setting | Corners | CPU s a conversion | Points a ns | Worst rundown move (ns) | Worst repeat difference move (ns) | Within 0.3 and 0.1 ns |
+|---|---|---|---|---|---|---|
+| charge_points_chgtol_3e-13 | ss_cold, tt | 30 | 7.2 | +0.122 (tt case 0) | +0.009 (tt case 3) | yes |
+
+The reference took 237 s a conversion. The channel's tolerances hold on the macro,
+so the long decks keep them.
+
 ## Recovery deck
 
 reset_recovery at ff_hot, the rundown move of the conversion after RST_N against the
@@ -131,6 +149,7 @@ figure here rather than tuned away.
 |---|---|---|
 | smooth clock in place of the pulse | case 1 at tt, chgtol 1e-13, first circuit | 2945 to 1295 time points |
 | lean netlists of the core and gate (core 229 to 107 devices, gate 180 to 178) | case 1 at tt, points_chgtol_3e-13, final circuit | 41.3 to 24.1 s for the same 1540 points (run beside three to five others either way) |
+| lean netlist of the macro (464 to 310 devices) | case 1 at tt, charge_points_chgtol_3e-13, the two runs side by side (accuracy/magic.toml against accuracy/accuracy.toml, 2026-12-21) | 50.1 to 30.2 s of analysis, the same trip to 0.1 ps |
 | controller pins through their bridges (11 kit buffers, 66 devices, left out) | not measured alone | |
 | forced points through the charge | both corners, chgtol 3e-13 | 5.6 to 7.1 points a ns, CPU within the load's noise |
 | model bench charge runs every 250 ps in place of 125 ps | model core deck at tt | 16 runs in place of 31 |
