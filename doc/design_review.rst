@@ -290,3 +290,28 @@ run or test that covers it. Later cases found by reading the plan are added at t
        doc/verification.md with the run that made each.
      - reading of benches/power.sp, benches/channel.sp, benches/model/core.sp,
        doc/failures.md and the README
+   * - 28
+     - The macro was to be listed in place of its four blocks. signoff drops the
+       definitions of listed cells only and follows instances through unlisted
+       ones, so every bench that holds a block directly (charge, mirror, noise,
+       loop, comp, reset, gate and the model's block decks) would have fallen back
+       to that block's schematic, the core without its 128 fF on S and 195 fF on
+       LEG, and the model would have taken schematic parameters while its
+       intervals ran on the macro.
+     - high
+     - The macro tac is listed beside its four drawn blocks in the models
+       configuration and in the model bench's cells, each with its layout and
+       extracted keys.
+     - CI_RUN_28
+   * - 29
+     - The macro's extraction is flat, so it would bring back every finger, dummy
+       and resistor segment that the lean netlists of the blocks left out, in every
+       long deck, and the release's CPU figures would no longer describe what CI
+       runs.
+     - high
+     - The macro's extraction goes through the same lean netlist (464 devices to
+       310). The one-conversion check was repeated on the macro, and CI was timed
+       again with the comp, rstmux and tac configurations in it.
+     - one-conversion decks on the macro against the reltol 1e-4 reference,
+       2026-12-21 (worst rundown move 0.122 ns, repeat difference 0.009 ns;
+       doc/simulation_accuracy.md); CI_RUN_29

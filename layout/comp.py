@@ -309,8 +309,11 @@ def build():
     row3_top = row3 + loads[0].inst.device.height
     ntap3 = row3_top + 0.4
     well3_top = ntap3 + STRIP + 0.2
+    # a VSS track between RST and VBN: RST's edges coupled into VBN moved the rundown of
+    # the conversion after RST_N, whose RESET is longer than a normal one
     rst_y = well3_top + 0.7
-    vbn_y = rst_y + PITCH
+    shield_y = rst_y + PITCH
+    vbn_y = shield_y + PITCH
     row4 = vbn_y + 0.5
     row4_top = row4 + bias[0].inst.device.height
     ring_y1 = row4_top + 0.35
@@ -486,6 +489,9 @@ def build():
     track(sheet, "VBN", vbn_y, 0.0, bias[2].gate_x + 0.2)
     for net, y in (("RST", rst_y), ("VBN", vbn_y)):
         pin(sheet, "met2", net, 0.0, y - TRACK / 2, 0.5, y + TRACK / 2)
+    vss_xc = (vss_x[0] + vss_x[1]) / 2
+    track(sheet, "VSS", shield_y, vss_xc - 0.2, max(xmclr.gate_x, bias[2].gate_x) + 0.2)
+    via(sheet, vss_xc, shield_y, "met2", "met3")
 
     # pbias: the bias units' drains, XMH's gate and the tail units' gates on one riser
     pbias_top = row4 + 4.3
@@ -509,7 +515,7 @@ def build():
             via(sheet, vdda_x[0] + dx, yc, "met2", "met3")
     sheet.on("VSS")
     geo.rect(sheet, "met3", vss_x[0], 0.0, vss_x[1], height)
-    crossings = [y + STRIP / 2 for y in (ntap1, ntap3)] + [rst_y, vbn_y]
+    crossings = [y + STRIP / 2 for y in (ntap1, ntap3)] + [rst_y, shield_y, vbn_y]
     ring_xc = ring_x0 + STRIP / 2
     y = ring_y0 + 0.5
     while y < ring_y1 + STRIP - 0.4:

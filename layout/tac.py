@@ -192,7 +192,8 @@ class Macro:
             self.stub(x - 0.25, riser, y)
             self.risers[net] = (riser, y)
         _, x, y = gate.pin("RST")
-        self.rst_riser = geo.snap(core.box[2] + 1.5)
+        # 3 um clear of the core's east edge, where steer's VBNC and SN rise
+        self.rst_riser = geo.snap(core.box[2] + 3.0)
         self.stub(x - 0.25, self.rst_riser, y)
         self.risers["RST"] = (self.rst_riser, y)
 
@@ -238,7 +239,8 @@ class Macro:
 
     def corner_wiring(self):
         """CAP from the MIM through rstmux into comp, VREF down a met3 column west of the blocks,
-        RST up the east side, bias and supplies across from the core's spines."""
+        RST up the east side, over comp and down a column west of the blocks, bias and
+        supplies across from the core's spines."""
         top, core = self.top, self.blocks["core"]
         rstmux, comp = self.blocks["rstmux"], self.blocks["comp"]
         plate = self.plate
@@ -276,6 +278,7 @@ class Macro:
         # blocks keep met3 supply straps along that edge.
         self.east_pins = {}
         spines = {net: core.pin(net)[1] for net in ("VDDA", "VSS", "VBN")}
+        rst_points = []
         for block in (rstmux, comp):
             points = {}
             for net in block.local_pins:
@@ -296,13 +299,24 @@ class Macro:
                     geo.via(top, spines[net], y, "met3", "met4")
                     hseg(top, "met4", spines[net], x, y)
                 elif net == "RST":
-                    geo.via(top, self.rst_riser, y, "met3", "met4")
-                    hseg(top, "met4", x, self.rst_riser, y)
-                    self.rst_top = max(getattr(self, "rst_top", y), y)
+                    rst_points.append((x, y))
                 else:
                     self.east_pins.setdefault(net, []).append((x, y))
+
+        # RST reaches the blocks from the west, not across them: its edges, coupled into
+        # the VBN and VBNC lines under it, moved the rundown after RST_N's long RESET
         _, y = self.risers["RST"]
-        vseg(top, "met3", self.rst_riser, y, self.rst_top)
+        over = geo.snap(comp.box[3] + 3.0)
+        column = geo.snap(self.vref_x + 0.8)
+        vseg(top, "met3", self.rst_riser, y, over)
+        geo.via(top, self.rst_riser, over, "met3", "met4")
+        hseg(top, "met4", column, self.rst_riser, over)
+        geo.via(top, column, over, "met3", "met4")
+        vseg(top, "met3", column, over, min(y for _, y in rst_points))
+        for x, y in rst_points:
+            geo.via(top, column, y, "met3", "met4")
+            hseg(top, "met4", column, x, y)
+        self.rst_over = over
 
         # CMP up from comp's north edge, then east
         _, x, y = comp.pin("CMP")
@@ -312,9 +326,9 @@ class Macro:
         top, core = self.top, self.blocks["core"]
         boxes = [block.box for block in self.blocks.values()]
         inner = (min(box[0] for box in boxes) - 1.0, min(box[1] for box in boxes) - 1.0,
-                 max(box[2] for box in boxes) + 3.0, max(box[3] for box in boxes) + 1.0)
+                 max(max(box[2] for box in boxes), self.rst_riser) + 1.5, max(box[3] for box in boxes) + 1.0)
         inner = (min(inner[0], min(x for x, _ in self.south_pins.values()) - 1.5),
-                 inner[1], inner[2], max(inner[3], self.cmp[1] + 1.5))
+                 inner[1], inner[2], max(inner[3], self.rst_over + 1.5))
         vss = tuple(geo.snap(value) for value in (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING))
         vdda = (vss[0] - RING_GAP - RING, vss[1] - RING_GAP - RING, vss[2] + RING_GAP + RING, vss[3] + RING_GAP + RING)
         self.outline = vdda

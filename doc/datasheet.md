@@ -68,7 +68,7 @@ one, each with its pin on the north side.
 
 <!-- pin table: written by `make pins` (onarampstretch/pin_table.py) from the macro's LEF; not typed -->
 
-tac is 165.41 by 193.13 um (31,947 um2).
+tac is 166.91 by 193.13 um (32,236 um2).
 
 | Pin | Layer | Side | Span along the side (um) |
 |---|---|---|---|
@@ -83,7 +83,7 @@ tac is 165.41 by 193.13 um (31,947 um2).
 | STOP | met3 | south | 154.00 to 154.40 |
 | TEST | met4 | east | 89.19 to 89.59 |
 | ATEST | met4 | east | 102.36 to 102.75 |
-| CMP | met4 | east | 151.91 to 152.31 |
+| CMP | met4 | east | 152.62 to 153.01 |
 | VDDA | met4 | north | 1.66 to 84.77 |
 | VSS | met3 | north | 82.93 to 84.13 |
 | IREF | met3 | north | 88.93 to 89.33 |

@@ -371,3 +371,18 @@ extra pins and the met2 stubs of its west-edge pins landed on its VDDA strap. LV
 found VDDA, VSS and VBN joined. tac.py now takes the pins of each block from its
 schematic's port list, carries met2 pins out of the block before going up, and
 lands the supplies on their straps at points clear of the other pins.
+
+## RST's edges moved the rundown after RST_N
+
+The first CI run with the drawn macro (clean clone of d722ead, 2026-12-21) missed
+reset_recovery at ff_hot: 0.129 LSB against 0.1, where the schematic blocks had given
+0.053. CAP started both conversions within 0.6 mV and the comparator was in the same
+state before both charges, but the conversion after RST_N ran down 0.45 % slower. RST
+now coupled 2.1 fF into VBN (1.3 fF where comp ran its RST and VBN tracks side by side,
+the rest where the macro's RST wire crossed the blocks) and 0.5 fF into VBNC (beside
+steer's VBNC riser). Its rising edge comes 40 ns before the charge after RST_N and
+16 ns before a normal one, so the two rundowns started from different kicks of the
+bias. With those two couplings taken out of the extracted netlist, the same deck gave
+0.032 LSB. comp now runs a VSS track between RST and VBN (0.09 fF), and the macro
+brings RST up the east side 3 um clear of the core, over comp and down a column west
+of the blocks, so it crosses neither block (0.64 fF to VBN in all).

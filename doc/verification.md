@@ -173,13 +173,46 @@ that the clock and the replica couple 1.3 fF into the start path in all. The gat
 is 73.1 by 10.3 um. signoff/gate.toml judges it alone: DRC, LVS, and the capture
 offset on its lean netlist from the PHOTON and CLK pins at the four corners.
 
-Every configuration simulates lean netlists of the drawn core and gate, which `make
+The comparator is drawn by layout/comp.py (41.9 by 35.1 um, 1473 um2). Its input pair
+is a row of two-finger units in the order dummy, XM1, XM2, XM2, XM1, dummy at the
+bottom edge beside INP and INN, the diode loads and the gain stage's pairs are one
+common-centroid row of equal nMOS units with dummies at both ends, the pMOS loads
+XM7 and XM8 another, and the output inverter, the state clear and CMP sit at the top
+edge, away from the inputs, inside one p-tap ring. A VSS track runs between its RST
+and VBN tracks. The reset switch and test
+follower are drawn by layout/rstmux.py (27.3 by 26.5 um, 725 um2): the reset switch
+at the bottom edge right under CAP's bar, which runs through the block, the native
+follower beside it with its thick-oxide and native implants, the two VBN units side
+by side and the ATEST gate at the top. signoff/comp.toml and signoff/rstmux.toml
+judge each alone: DRC, LVS and one row at the four corners (the comparator's delay,
+the reset settling).
+
+layout/tac.py assembles the analog macro tac from the four drawn blocks with straight
+wires and no router. The gate sits under steer's driver row, with CHG and RUN on two
+met4 tracks between them; rstmux and comp sit in the core's empty top-right corner
+over the MIM, so that CAP runs on met4 straight up from the top plate into rstmux's
+CAP bar and on into comp's INP. RST climbs the east side 3 um clear of the core, runs
+over comp and comes down a met3 column west of the two blocks beside VREF's, so that
+it crosses neither block, and the bias and supply straps take met4 across from the core's
+spines. VDDA and VSS rings enclose it all, and every pin sits on the boundary (the
+datasheet's pin table). The macro is 166.9 by 193.1 um, 32,236 um2 (tac.area_um2 of
+signoff/tac.toml), 1.28 times the core alone (25,264 um2). Summed over Magic's extraction of the macro (build/magic/tac.spice
+from `make lean`, 2026-12-21), CAP carries 102.2 fF of wiring besides the MIM
+(75.8 fF of it to VSS, mostly the top plate), 0.0 fF to CHG, RUN, CLK and START and
+0.7 fF to RST, which moves only while CAP is held at VREF. RST couples 0.64 fF into
+VBN in all. signoff/tac.toml judges
+the macro: DRC, LVS, its LEF, and the capture offset from its own PHOTON and CLK
+pins at the four corners. A planted slip (the via array from CAP's met4 into comp's
+INP left out) must fail its LVS.
+
+Every configuration simulates lean netlists of the drawn blocks and the macro, which `make
 lean` writes with onarampstretch/lean_netlist.py from Magic's flat extraction and
 which signoff takes through the cells' `extracted` key. Shorted dummies are dropped,
 parallel fingers become one finger taken m times with the kit's mult set to the same
 count, so that the corner shift and the mismatch are the fingers', and resistor
-segments and every capacitance stay as drawn. The core goes from 229 devices to 107
-and the gate from 180 to 178, and the mirror bench gives Magic's figures exactly at
+segments and every capacitance stay as drawn. The core goes from 229 devices to 107,
+the gate from 180 to 178, comp from 45 to 17, rstmux from 10 to 8 and the macro from
+464 to 310, and the mirror bench gives Magic's figures exactly at
 tt and ss_cold (`signoff sim` of the mirror bench on both netlists, 2026-12-20). The
 loop bench has to open VGK inside the core, so it keeps the schematic blocks and
 repeats the wire loads of the extraction.
