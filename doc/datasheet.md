@@ -207,9 +207,13 @@ Raw codes of the channel bench's five intervals:
 <!-- end of results table -->
 
 Every row is judged at every corner of Operating conditions unless its Where
-column names fewer, with the core and the interval gate as lean netlists of their
-extracted layouts and rstmux, comp and the output buffers as schematics. Worst is
-the case nearest the limit. The raw codes carry the comparator's and the
+column names fewer. The whole-channel decks hold the analog macro as the lean
+netlist of its extracted layout and the controller in Icarus, and the block benches
+hold each drawn block's own lean netlist. signoff marks a row "on the schematic"
+because the benches' own stimulus drivers and the synchronisers that stand in for
+the controller are kit cells taken from their SPICE netlists, and the loop bench,
+which opens the regulation loop inside the core, holds the core's schematic with the
+extraction's wire loads. Worst is the case nearest the limit. The raw codes carry the comparator's and the
 synchroniser's offset, which the two-point calibration removes with the gain.
 
 Over eight mismatch samples with fixed seeds at tt (`make mc`, run of 2026-12-20 on
