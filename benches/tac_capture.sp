@@ -1,4 +1,4 @@
-* tac: capture offset of the drawn macro from its own PHOTON and CLK pins, and its CHG widths either side of the boundary
+* tac: capture offset of the drawn macro from its own PHOTON and CLK pins
 
 .include ../analog/tac.spice
 
@@ -44,8 +44,11 @@ let step = 0
 * in every run. Each plot is destroyed after use, so a failed measure finds no stale
 * value and stops the run. Each run goes 0.1 ns past its last measure, because ngspice
 * can stop a hair short of its end time and then fails a measure at exactly that time.
+* Seven halvings leave 4.7 ps of the 0.6 ns bracket, against the row's 150 ps window;
+* each run holds the whole macro, so the gate bench's nine halvings and CHG widths are
+* left to the gate's own rows.
 set sound = 1
-while step < 9
+while step < 7
   let x = (lo + hi) / 2
   let delay = edge - 3e-11 + x
   alter @vphoton[pulse] = [ 0 $&swing $&delay 6e-11 6e-11 1e-9 1e-7 ]
@@ -76,28 +79,17 @@ end
 
 let boundary = (lo + hi) / 2
 let offset = -(boundary + $pin_offset) * 1e9
+* a boundary at either end of the bracket lies outside it
+let outside = (lo lt -0.29e-9) | (hi gt 0.29e-9)
+if outside
+  set sound = 0
+end
 if $sound = 1
   echo "capture_offset_ns = $&offset"
 else
-  echo "CHG missing before the stop edge, no capture offset"
+  echo "no capture offset: CHG missing before the stop edge, or the boundary outside the bracket"
 end
 
-* CHG width 0.2 ns either side of the boundary
-foreach side -1 1
-  let delay = edge - 3e-11 + boundary + $side * 0.2e-9
-  alter @vphoton[pulse] = [ 0 $&swing $&delay 6e-11 6e-11 1e-9 1e-7 ]
-  tran 20p 15.5n
-  meas tran chg_start when v(xdut.chg)=$&half rise=1
-  meas tran chg_end when v(xdut.chg)=$&half fall=1
-  let width = (chg_end - chg_start) * 1e9
-  if $side < 0
-    echo "chg_width_early_ns = $&width"
-  else
-    echo "chg_width_late_ns = $&width"
-  end
-  setplot const
-  destroy all
-end
 .endc
 
 .end
