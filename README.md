@@ -36,22 +36,22 @@ CAP when a branch turns on. The current devices are long-channel units.
 
 <!-- results table: written by `make readme` (onarampstretch/results_table.py) from the run's spec/table.md, spec/values.csv and report.json; not typed -->
 
-From the CI run of ce75bca on 2026-12-20 (`bash .ci/run` in a clean clone with an empty HOME). Verdicts: onarampstretch SIGNOFF PASS, core SIGNOFF PASS, gate SIGNOFF PASS.
+From the CI run of 2a3f331, 2026-12-21. Verdicts: onarampstretch SIGNOFF PASS, comp SIGNOFF PASS, core SIGNOFF PASS, gate SIGNOFF PASS, rstmux SIGNOFF PASS, tac SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range over its cases | Cases | Status |
 |---|---|---|---|---|---|---|
 | function_typ | at least 5 codes | 5 codes | tt | 5 to 5 codes | 1 | met on the schematic |
 | function | at least 5 codes | 5 codes | tt | 5 to 5 codes | 4 | met on the schematic |
-| code_step | at least 112.5, at most 137.5 ps | 127.32 ps | ss_cold | 125.86 to 127.32 ps | 4 | met on the schematic |
-| calibrated_error | at most 1 LSB | 0.5 LSB | ss_hot | 0.375 to 0.5 LSB | 4 | met on the schematic |
+| code_step | at least 112.5, at most 137.5 ps | 127.03 ps | ss_cold | 125.52 to 127.03 ps | 4 | met on the schematic |
+| calibrated_error | at most 1 LSB | 0.5 LSB | tt | 0.375 to 0.5 LSB | 4 | met on the schematic |
 | ratio_sigma | at most 0.015 | 0.014249 | tt, sigma/mean of 30 samples | 0.014249 to 0.014249 | 1 | met |
-| latency | at most 320 ns | 269 ns | ff_hot | 264.9 to 269 ns | 4 | met on the schematic |
-| timing_noise | at most 40 ps | 10.591 ps | tt temp=85 | 10.309 to 10.591 ps | 2 | met on the schematic |
-| timing_noise_stretch | at most 20 ps | 10.591 ps | tt temp=85 | 10.309 to 10.591 ps | 2 | met on the schematic (stretch) |
-| analog_power | at most 1.6 mW | 0.36209 mW | tt | 0.36209 to 0.36209 mW | 1 | met on the schematic |
+| latency | at most 320 ns | 272.93 ns | ff_hot | 268.95 to 272.93 ns | 4 | met on the schematic |
+| timing_noise | at most 40 ps | 10.134 ps | tt temp=85 | 9.906 to 10.134 ps | 2 | met |
+| timing_noise_stretch | at most 20 ps | 10.134 ps | tt temp=85 | 9.906 to 10.134 ps | 2 | met (stretch) |
+| analog_power | at most 1.6 mW | 0.36083 mW | tt | 0.36083 to 0.36083 mW | 1 | met on the schematic |
 | controller_power | at most 1.6 mW | 0.764 mW | tt | 0.764 to 0.764 mW | 1 | met |
-| inl | at most 1 LSB | 0.085627 LSB | ss_hot | 0.064407 to 0.085627 LSB | 2 | met on the schematic |
-| dnl | at most 0.3 LSB | 0.048181 LSB | ss_hot | 0.044459 to 0.048181 LSB | 2 | met on the schematic (stretch) |
+| inl | at most 1 LSB | 0.087476 LSB | ss_hot | 0.068544 to 0.087476 LSB | 2 | met on the schematic |
+| dnl | at most 0.3 LSB | 0.04916 LSB | ss_hot | 0.045718 to 0.04916 LSB | 2 | met on the schematic (stretch) |
 | model_agreement | at most 1 LSB | 1 LSB | tt | 0 to 1 LSB | 4 | met on the schematic |
 | stability | at least 60 deg | 83.608 deg | ss_cold | 83.608 to 84.629 deg | 4 | met on the schematic |
 | logic_bench | at most 0 count | 0 count | tt | 0 to 0 count | 1 | met |
@@ -59,27 +59,27 @@ From the CI run of ce75bca on 2026-12-20 (`bash .ci/run` in a clean clone with a
 | route_violations | at most 0 count | 0 count | tt | 0 to 0 count | 1 | met |
 | setup_slack | at least 0 ns | 0.073 ns | tt | 0.073 to 0.073 ns | 1 | met |
 | hold_slack | at least 0 ns | 0.2092 ns | tt | 0.2092 to 0.2092 ns | 1 | met |
-| reset_recovery | at most 0.1 LSB | 0.0531 LSB | ff_hot | 0.0531 to 0.0531 LSB | 1 | met on the schematic |
+| reset_recovery | at most 0.1 LSB | 0.005925 LSB | ff_hot | 0.005925 to 0.005925 LSB | 1 | met on the schematic |
 | a1_headroom | at least 0.1 V | 0.15421 V | ss_cold | 0.15421 to 0.19707 V | 4 | met on the schematic |
 | a1_headroom_mismatch | at least 0.1 V | 0.14582 V | ss_cold, 3sigma of 30 samples | 0.14582 to 0.20661 V | 8 | met on the schematic |
 | capture_offset | at least 0, at most 0.15 ns | 0.025389 ns | ff_hot | 0.025389 to 0.064609 ns | 4 | met on the schematic |
 | charge_residual | at most 1 fC | 0.23207 fC | ss_hot | 0.013502 to 0.23207 fC | 4 | met on the schematic |
 | idle_leakage | at most 2 nA | 0.013932 nA | ff_hot | 0.012053 to 0.013932 nA | 4 | met |
-| comparator_delay | at most 15 ns | 8.7003 ns | ss_hot | 6.8027 to 8.7003 ns | 4 | met on the schematic |
-| comparator_hysteresis | at least 5 mV | 10.699 mV | ss_cold | 10.699 to 13.176 mV | 4 | met on the schematic |
-| reset_settling | at most 12 ns | 8.8415 ns | ff_hot | 8.3181 to 8.8415 ns | 4 | met on the schematic |
-| reset_settling_long | at most 36 ns | 14.724 ns | ff_hot | 14.351 to 14.724 ns | 4 | met on the schematic |
-| follower_error | at most 2 mV | 0.33224 mV | ss_cold | 0.077107 to 0.33224 mV | 4 | met on the schematic |
-| second_photon | at most 0.1 LSB | 0.012 LSB | ss_hot | 0.00175 to 0.012 LSB | 4 | met on the schematic |
+| comparator_delay | at most 15 ns | 10.935 ns | ss_hot | 8.5948 to 10.935 ns | 4 | met on the schematic |
+| comparator_hysteresis | at least 5 mV | 11.178 mV | ss_cold | 11.178 to 13.518 mV | 4 | met on the schematic |
+| reset_settling | at most 12 ns | 9.0712 ns | ff_hot | 8.5764 to 9.0712 ns | 4 | met on the schematic |
+| reset_settling_long | at most 36 ns | 14.805 ns | ff_hot | 14.46 to 14.805 ns | 4 | met on the schematic |
+| follower_error | at most 2 mV | 0.3312 mV | ss_cold | 0.076475 to 0.3312 mV | 4 | met on the schematic |
+| second_photon | at most 0.1 LSB | 0.0195 LSB | ff_hot | 0.00625 to 0.0195 LSB | 4 | met on the schematic |
 
 Raw codes of the channel bench's five intervals:
 
 | Interval (ns) | 4.2 | 5.1 | 6 | 6.9 | 7.8 |
 |---|---|---|---|---|---|
-| tt | 34 | 41 | 48 | 55 | 62 |
-| ss_cold | 33 | 40 | 47 | 54 | 61 |
-| ss_hot | 33 | 40 | 47 | 55 | 62 |
-| ff_hot | 34 | 41 | 48 | 55 | 62 |
+| tt | 34 | 41 | 48 | 56 | 63 |
+| ss_cold | 33 | 40 | 48 | 55 | 62 |
+| ss_hot | 34 | 41 | 48 | 55 | 62 |
+| ff_hot | 34 | 41 | 48 | 56 | 63 |
 
 <!-- end of results table -->
 

@@ -24,23 +24,29 @@ either.
 
 ## Planted faults
 
-signoff/core.toml and signoff/onarampstretch.toml plant faults as patches that
-signoff applies to a copy of the project (tests/faults/), and each must fail the row
-or check it names. In the CI run of ce75bca (2026-12-20) all four were caught:
+signoff/core.toml, signoff/tac.toml and signoff/onarampstretch.toml plant faults as
+patches that signoff applies to a copy of the project (tests/faults/), and each must
+fail the row or check it names. In the CI run of 2a3f331 (2026-12-21) all five were
+caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | cap_via_missing: the CAP riser with no via to the MIM run | core | LVS: 56 nets in the layout against 55 in the schematic, CAP split |
-| comp_hysteresis_lost: both hysteresis switches on one gate net | onarampstretch | comparator_hysteresis: 0.85 to 1.00 mV against at least 5, at all four corners |
+| tac_cap_open: the via array from CAP's met4 into comp's INP left out | tac | LVS: 168 nets in the layout against 167, comp's INP apart from CAP |
+| comp_hysteresis_lost: both hysteresis switches on one gate net, in the comparator's schematic and its drawing alike, rebuilt with `make layout lean` | onarampstretch | comparator_hysteresis: 1.47 to 1.68 mV against at least 5, at all four corners |
 | latch_first_stage: the controller latches CMP from the first synchroniser stage | onarampstretch | logic_bench: 1084 failures against 0 |
-| cmp_load_unit: the CMP route's load typed as 15p in place of 15f | onarampstretch | model_agreement: 11 to 15 LSB against at most 1, at all four corners, because the model's block decks load CMP with their own 15 fF |
+| cmp_load_unit: the CMP route's load typed as 15p in place of 15f | onarampstretch | model_agreement: 11 to 16 LSB against at most 1, at all four corners, because the model's block decks load CMP with their own 15 fF |
 
-signoff/gate.toml lists no fault, and no planted fault is in the gate.
+Since the comparator is drawn and simulated from its extraction, its planted slip
+changes the drawing as well as the schematic, so that LVS still matches and the
+hysteresis row is what must catch it. signoff/gate.toml, comp.toml and rstmux.toml
+list no fault.
 tests/faults/comp_inputs_swapped.patch, the first try at a model-row fault, is kept
 as a record and listed in no configuration: with the comparator's inputs swapped
 every conversion ran to OVF and the model bench stopped, which signoff counts as a
-crash and not a catch (doc/failures.md, "The model-row fault was not caught"). It stands on
-signoff/pending, because its four model-bench runs would add about 24 CPU-minutes.
+crash and not a catch (doc/failures.md, "The model-row fault was not caught"). It
+stands on signoff/pending, because its four model-bench runs would add about 24
+CPU-minutes, and with the macro drawn it now reaches only the schematic.
 
 ## Close to the limits
 
@@ -251,41 +257,40 @@ settings tried and the levers, with the commands that reproduce them.
 
 ## Run times
 
-The CI run of ce75bca (`/usr/bin/time -v` around `.ci/run` in a clean clone with an
-empty HOME, 2026-12-20, nothing else running) took **29.4 minutes of wall time and
-117.8 CPU-minutes** on eight cores, against the aims of 27 minutes and 130
-CPU-minutes. The same decks ran about a fifth slower than in the CI run of 6355d0d a
-session earlier (22.8 minutes, 96.4 CPU-minutes): the channel bench, byte for byte the
-same deck and netlist, took 520 to 558 s a corner against 7.3 to 7.8 minutes, and the
-model bench 5.26 to 5.71 CPU-minutes against 4.56 to 4.77, of which the noise deck's
-trip search adds a few seconds.
+`make signoff` runs every configuration at once, each printing when it ends. The
+block and macro configurations end within minutes beside the models configuration,
+whose benches and faults set CI's wall time. Two clean-clone CI runs with the drawn
+macro (`/usr/bin/time -v` around `.ci/run`, an empty HOME, nothing else running,
+2026-12-21) ran the same decks at very different speeds. The model bench's own
+cpu_minutes at tt, the same work in both, read 3.51 and 5.31, and the channel bench
+took 449 to 475 s a corner in the first and 613 to 638 s in the second.
 
 | Run | Time | Where it was read |
 |---|---|---|
-| CI run of ce75bca, whole | 29.4 min wall, 117.8 CPU-min | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME |
-| its builds, pytest, core.toml and gate.toml | 2.5 min to the gate's verdict | file times of the run |
-| its onarampstretch.toml benches, and its faults | 972 s and 639 s | report.json |
-| channel bench, each corner | 520 to 558 s on one thread | run.sp and run.log times of that run |
-| recovery bench, ff_hot | 551 s on one thread, at reltol 1e-4; it started 6.9 min into the benches, once the model bench's slow corners ended | the same |
-| model bench, each corner | 5.26 to 5.71 CPU-min | the bench's own cpu_minutes in that run |
-| the model-row fault | two rounds of two model-bench runs on the two cores that signoff gives a fault, about 10.5 min | file times of that run |
-| latency, each corner; power; noise, each run | 51 to 54 s; 206 s; 7 to 8 s | run.sp and run.log times of that run |
-| flow | 4.1 min wall | command.log times of that run |
-| CI run of 5659093, whole (same circuits and decks as ce75bca) | 30.9 min wall, 123.7 CPU-min; benches 1069 s, faults 634 s, model bench 5.52 to 6.67 CPU-min a corner, every row figure equal to ce75bca's | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
-| CI run of 2d376d3, whole | 28.4 min wall, 115.1 CPU-min; benches 940 s, faults 636 s, every row figure equal to ce75bca's | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
-| CI run of 6355d0d, whole (previous session) | 22.8 min wall, 96.4 CPU-min | `/usr/bin/time` around `.ci/run`, clean clone, empty HOME |
-| CI run of fb6ffcf, whole | 23.9 min wall, 99.4 CPU-min | the same |
-| `make mc`, this release | 30 min wall for nine runs, four at a time beside other work on eight cores, about 10 min a run | run.sp and run.log times in build/sim/mc, 2026-12-20 |
-| `make tester`, this release | 3.2 to 4.3 min a deck, 7.5 min wall for six decks three at a time | run.sp and run.log times in build/sim/tester_tt, 2026-12-20 |
-| noise bench with the trip search, alone | 12.8 s wall for its two runs side by side | `time signoff sim ... noise --corner tt -j 2`, 2026-12-20 |
-| model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the noise deck's trip search |
-| one conversion, chosen setting and reference | 28 to 39 s and 185 to 280 s | doc/simulation_accuracy.md |
+| CI run of d722ead, whole (reset_recovery missed, every check run) | 19.3 min wall, 90.0 CPU-min | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME |
+| CI run of 2a3f331, whole (SIGNOFF PASS on all six configurations) | 31.9 min wall, 129.7 CPU-min | the same |
+| their comp.toml and rstmux.toml; core.toml; gate.toml; tac.toml | verdicts 1.8 to 2.0; 3.1 to 3.2; 4.1 to 4.2; 5.7 to 6.5 min after the controller's build | file times of the runs |
+| their onarampstretch.toml benches, and its faults | 737 and 1110 s; 340 and 726 s | report.json |
+| channel bench, each corner | 449 to 475 s and 613 to 638 s on one thread | run.sp and run.log times |
+| recovery bench, ff_hot | 309 and 540 s on one thread, at reltol 1e-4 | the same |
+| model bench, each corner | 3.41 to 3.77 and 5.16 to 5.87 CPU-min | the bench's own cpu_minutes |
+| latency, each corner; power | 106 to 127 s; 178 and 249 s | run.sp and run.log times |
+| tac.toml alone, every check (nine halvings in its bench) | 2.7 min wall, 9.4 CPU-min | `/usr/bin/time -v signoff run signoff/tac.toml`, 2026-12-21 |
+| comp.toml and rstmux.toml alone | 40 and 49 CPU-s | the same |
+| CI run of a57c3d1, whole (before the macro) | 26.2 min wall, 106.8 CPU-min | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
+| CI run of ce75bca, whole | 29.4 min wall, 117.8 CPU-min | the same, 2026-12-20 |
+| CI run of 5659093, whole | 30.9 min wall, 123.7 CPU-min | the same, 2026-12-21 |
+| CI run of 2d376d3, whole | 28.4 min wall, 115.1 CPU-min | the same, 2026-12-21 |
+| CI run of 6355d0d, whole (an earlier session) | 22.8 min wall, 96.4 CPU-min | `/usr/bin/time` around `.ci/run`, clean clone, empty HOME |
+| `make mc`, the release before the macro | 30 min wall for nine runs, four at a time beside other work on eight cores, about 10 min a run | run.sp and run.log times in build/sim/mc, 2026-12-20 |
+| `make tester`, the release before the macro | 3.2 to 4.3 min a deck, 7.5 min wall for six decks three at a time | run.sp and run.log times in build/sim/tester_tt, 2026-12-20 |
+| model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the macro |
+| one conversion on the macro, chosen setting and reference | 30 s and 237 s | doc/simulation_accuracy.md, Settings on the drawn macro |
 
-The wall time is past the aim of 27 minutes in all three runs, so ci_wall_time is
-on signoff/pending.
-The benches' critical path is the recovery bench (reltol 1e-4, 551 s), which signoff
-starts after the runs of the locked rows (the model bench's slow corners free their
-cores 6.9 minutes in), and then the model-row fault's two rounds of model-bench runs.
-The recovery bench with KLU took 390 s alone but moved its figure by 0.022 LSB
-(doc/simulation_accuracy.md, Recovery deck), so it was not taken. A two-core machine
-needs about half the CPU-minutes in wall time, about an hour, inside CI's two hours.
+The slow run met the CPU aim of 130 by 0.3 CPU-minutes and missed the wall-time aim
+of 27 minutes, so ci_wall_time stays on signoff/pending. After it, the macro's capture
+bench went from nine halvings and two CHG-width runs to seven halvings (seven
+transients of the whole macro in place of eleven). The critical path is the models
+configuration: the channel's and the model bench's corners, the recovery bench, then
+the model-row fault's two rounds of two model-bench runs. A two-core machine needs
+about half the CPU-minutes in wall time, about an hour, inside CI's two hours.
