@@ -109,8 +109,8 @@ mc: rtl lean
 # benches/tester.sp) side by side, then gain, offset, TDO, ATEST and the model's code density
 MODEL_PARAMS ?= build/model/tt/spec/model/tt/model_params.json
 
-# the model bench at tt, when no parameter file is given
-build/model/tt/spec/model/tt/model_params.json: | rtl lean
+# the model bench at tt, when no parameter file is given; rerun when a lean netlist changes
+build/model/tt/spec/model/tt/model_params.json: build/lean/core.spice build/lean/gate.spice build/lean/rstmux.spice build/lean/comp.spice build/lean/tac.spice | rtl
 	$(PYTHON) -m onarampstretch.model --corner tt --events 100000 --out build/model --no-plot
 
 tester: rtl lean $(MODEL_PARAMS)

@@ -96,10 +96,10 @@ faults that their checks must catch.
 doc/verification.md holds the verification records: the planted faults, the
 figures that sit close to their limits, mismatch, the production test, the crossed
 corners, the layout and its extraction, the whole-channel simulation settings and
-the run times. Its mismatch record is the `make mc` run of 2026-12-20 (eight fixed
-seeds at tt: code step 125.06 to 127.85 ps, calibrated error at most 0.55 LSB) and
-its production-test record the `make tester` run of 2026-12-20 (24 conversions with
-TDO equal to CODE, 126.3 ps a code), both on the circuit of this release.
+the run times. Its mismatch record is the `make mc` run of 2026-12-21 (eight fixed
+seeds at tt: code step 124.27 to 127.70 ps, calibrated error at most 0.55 LSB) and
+its production-test record the `make tester` run of 2026-12-21 (24 conversions with
+TDO equal to CODE, 126.3 ps a code), both on the drawn macro.
 doc/datasheet.md is the datasheet, with the pins, operating conditions and curves.
 
 ## Design

@@ -216,12 +216,12 @@ which opens the regulation loop inside the core, holds the core's schematic with
 extraction's wire loads. Worst is the case nearest the limit. The raw codes carry the comparator's and the
 synchroniser's offset, which the two-point calibration removes with the gain.
 
-Over eight mismatch samples with fixed seeds at tt (`make mc`, run of 2026-12-20 on
-this release's circuit) every sample gave five valid, rising codes, a code step of
-125.06 to 127.85 ps and a calibrated error of at most 0.55 LSB. The production
-procedure on transistors (`make tester`, run of 2026-12-20 on the same circuit) read
-24 conversions back through TDO with no mismatch against CODE, and measured a gain
-of 7.917 codes/ns (126.3 ps a code) and an offset of 0.536 codes. The verification
+Over eight mismatch samples with fixed seeds at tt (`make mc`, run of 2026-12-21 on
+the drawn macro) every sample gave five valid, rising codes, a code step of 124.27
+to 127.70 ps and a calibrated error of at most 0.55 LSB. The production procedure
+on transistors (`make tester`, run of 2026-12-21 on the same circuit) read 24
+conversions back through TDO with no mismatch against CODE, and measured a gain of
+7.917 codes/ns (126.3 ps a code) and an offset of 0.815 codes. The verification
 records (verification.md) hold both tables and the crossed corners, each with its
 run.
 

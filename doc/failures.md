@@ -386,3 +386,12 @@ bias. With those two couplings taken out of the extracted netlist, the same deck
 0.032 LSB. comp now runs a VSS track between RST and VBN (0.09 fF), and the macro
 brings RST up the east side 3 um clear of the core, over comp and down a column west
 of the blocks, so it crosses neither block (0.64 fF to VBN in all).
+
+## Stale model parameters in the production procedure
+
+`make tester` took its model parameters from build/model/tt, which depended on the
+lean netlists only for their order, so in a working tree that had run it before the
+macro, the run of 2026-12-21 applied the macro's measured gain and offset (7.917
+codes/ns, 0.815 codes) to a model built on the schematic comparator and read a
+calibrated error of 0.83 LSB. The parameter file now depends on every lean netlist
+and is rebuilt when one changes. A fresh clone never had the stale file.

@@ -9,7 +9,8 @@ Each figure names the run that made it.
 ## Release verdicts
 
 `signoff run signoff/NAME.toml --release` on each configuration, from the working
-tree of 1422a5d (the circuits, benches and configurations of this release), on
+tree of 1422a5d (the circuits, benches and configurations of the release before the
+macro), on
 2026-12-21 between 00:18 and 00:44 UTC:
 
 | Configuration | Verdict |
@@ -66,31 +67,33 @@ CPU-minutes, and with the macro drawn it now reaches only the schematic.
 
 ## Mismatch
 
-`make mc` runs the whole channel at tt on the lean netlists of the drawn core and
-gate over eight mismatch samples with the fixed seeds 1 to 8, and prints each
-sample's figures from its own run log. The table is the run of 2026-12-20 (23:02 to
-23:32 UTC, build/sim/mc, four runs at a time beside other work on eight cores, about
-10 minutes a run) on the circuit and channel deck of commit 6355d0d, which are those
-of this release.
+`make mc` runs the whole channel at tt on the lean netlist of the drawn macro over
+eight mismatch samples with the fixed seeds 1 to 8, and prints each sample's figures
+from its own run log. The table is the run of 2026-12-21 (05:44 to 06:07 UTC,
+build/sim/mc, eight runs at a time on eight cores, 512 to 573 s a run) on the circuit
+and layout of commit 45c91fc, whose circuits, layouts and channel deck are those of
+2a3f331.
 
 | Sample | 4.2 ns | 5.1 ns | 6.0 ns | 6.9 ns | 7.8 ns | Code step (ps) | Calibrated error (LSB) | Second photon (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| nominal | 34 | 41 | 48 | 55 | 62 | 126.36 | 0.375 | 0.0068 |
-| 1 | 34 | 41 | 48 | 55 | 62 | 127.05 | 0.375 | 0.0035 |
-| 2 | 35 | 42 | 50 | 57 | 64 | 125.93 | 0.5 | 0.0020 |
-| 3 | 34 | 41 | 48 | 55 | 62 | 127.52 | 0.1 | 0.0028 |
-| 4 | 36 | 43 | 50 | 57 | 65 | 125.08 | 0.45 | 0.0055 |
-| 5 | 35 | 42 | 49 | 56 | 63 | 127.85 | 0.425 | 0.0068 |
-| 6 | 35 | 42 | 50 | 57 | 64 | 125.06 | 0.5 | 0.0060 |
-| 7 | 32 | 39 | 47 | 54 | 61 | 126.13 | 0.5 | 0.0048 |
-| 8 | 34 | 42 | 49 | 56 | 63 | 127.17 | 0.55 | 0.0030 |
+| nominal | 34 | 41 | 48 | 56 | 63 | 125.99 | 0.5 | 0.0090 |
+| 1 | 35 | 42 | 49 | 57 | 64 | 124.67 | 0.55 | 0.0170 |
+| 2 | 35 | 42 | 49 | 56 | 63 | 127.70 | 0.35 | 0.0200 |
+| 3 | 37 | 44 | 51 | 58 | 65 | 125.88 | 0.375 | 0.0205 |
+| 4 | 34 | 41 | 48 | 55 | 62 | 127.62 | 0.35 | 0.0158 |
+| 5 | 35 | 42 | 50 | 57 | 64 | 124.27 | 0.375 | 0.0155 |
+| 6 | 35 | 42 | 49 | 57 | 64 | 124.66 | 0.375 | 0.0195 |
+| 7 | 34 | 41 | 48 | 56 | 63 | 126.22 | 0.5 | 0.0158 |
+| 8 | 34 | 41 | 48 | 55 | 62 | 126.47 | 0.375 | 0.0175 |
 
-Every sample gives five valid, rising codes. The code step spreads over 125.06 to
-127.85 ps (sigma 1.08 ps over the eight samples, 0.86 %), inside 112.5 to 137.5 ps,
+Every sample gives five valid, rising codes. The code step spreads over 124.27 to
+127.70 ps (sigma 1.33 ps over the eight samples, 1.05 %), inside 112.5 to 137.5 ps,
 and the calibrated error stays at or below 0.55 LSB against 1 LSB. The raw codes
-move by up to two either way (the calibration offset spreads over -0.875 to 2.25
-codes), which the two-point calibration removes. The second photon moved the
-rundown by at most 0.0068 LSB in any sample and changed no code.
+move by up to three (the calibration offset spreads over 0.625 to 3.375 codes),
+which the two-point calibration removes. The second photon moved the rundown by at
+most 0.0205 LSB in any sample and changed no code. The run of 2026-12-20 on the
+circuit before the macro (commit 6355d0d) gave 125.06 to 127.85 ps and at most
+0.55 LSB.
 
 ## Production test
 
@@ -103,24 +106,24 @@ with CODE. Sixteen conversions at fixed-seed random delays make a short code
 density on transistors, and the full code density of 100000 arrivals runs on the
 model with the measured gain and offset.
 
-The run of 2026-12-20 (23:05 to 23:13 UTC, build/sim/tester_tt, three decks at a
-time, 3.2 to 4.3 minutes a deck) was made on the circuit and decks of commit
-6355d0d, at the whole-channel settings. Its model part was run again on the noise
-bench of this release: the model bench at tt (`make tester` builds its parameters
-with `python -m onarampstretch.model --corner tt --events 100000`), then
-`python -m onarampstretch.tester build/sim/tester_tt --model-params ...`, 2026-12-20
-23:34 UTC.
+The run of 2026-12-21 (06:17 to 06:25 UTC, build/sim/tester_tt, six decks at a time
+on eight cores) was made on the drawn macro at commit 45c91fc, at the whole-channel
+settings, with the model bench at tt rebuilt on the same netlists (`make tester`).
 
 | Figure | Result |
 |---|---|
-| conversions, TDO against CODE | 24, no mismatch, HOLD high at every STOP (hold at least 113.0 ns), no overflow |
-| calibration codes, 4.5 ns and 7.5 ns | 37 36 36 36 and 60 60 60 60 |
-| gain and offset | 7.917 codes/ns (126.3 ps a code), 0.536 codes |
-| ATEST at the end of the hold, 4.5 ns and 7.5 ns | 0.642 V and 0.790 V on average, 49.2 mV/ns against CAP's 58.3 |
-| short code density, 16 conversions | codes 34 to 58, worst calibrated error 0.565 LSB |
-| model with that gain and offset, timing noise 10.3 ps | INL 0.054 LSB, DNL 0.044 LSB, calibrated error 0.554 LSB |
+| conversions, TDO against CODE | 24, no mismatch, HOLD high at every STOP (hold at least 112.9 ns), no overflow |
+| calibration codes, 4.5 ns and 7.5 ns | 37 37 36 36 and 61 60 60 60 |
+| gain and offset | 7.917 codes/ns (126.3 ps a code), 0.815 codes |
+| ATEST at the end of the hold, 4.5 ns and 7.5 ns | 0.638 V and 0.784 V on average, 48.7 mV/ns against CAP's 57.7 |
+| short code density, 16 conversions | codes 34 to 58, worst calibrated error 0.458 LSB |
+| model with that gain and offset, timing noise 9.9 ps | INL 0.067 LSB, DNL 0.042 LSB, calibrated error 0.343 LSB |
 
-ATEST follows CAP with the native follower's offset (129 mV below CAP) into the
+The run of 2026-12-20 on the circuit before the macro (commit 6355d0d) read the same
+gain, an offset of 0.536 codes and a worst calibrated error of 0.565 LSB on the short
+code density; the drawn comparator's longer delay moves the offset.
+
+ATEST follows CAP with the native follower's offset (128 mV below CAP) into the
 tester's 2 pF, and was still moving by 1.7 mV over the last 40 ns of a 110 ns hold,
 so a tester should hold TSTART high for a few hundred nanoseconds before it reads.
 The follower's linearity is the reset bench's follower_error row.
@@ -141,7 +144,7 @@ held, on the schematic. doc/crossed_corners.md is the record, with its figures,
 commands and runs. Those runs are of 2026-12-20 on commits 0f5a73d and ff0515d,
 before the core was drawn in full, A1 was resized, the VREF network was set to
 100 ohm and the comparator's noise was taken at its decision node; they have not
-been repeated on this release.
+been repeated on the drawn macro.
 
 Three figures moved past the locked corners' range there: VGK fell to 0.41 V (slow,
 high passives) and rose to 1.00 V (fast, low passives) with the phase margin still
@@ -224,7 +227,7 @@ loop bench has to open VGK inside the core, so it keeps the schematic blocks and
 repeats the wire loads of the extraction.
 
 The wire loads of the drawn core's main nets, summed over every capacitor on the
-net in Magic's extraction of this release's layout (build/magic/core.spice from
+net in Magic's extraction of the core's layout (build/magic/core.spice from
 `make lean`, 2026-12-20), against the schematic's estimates before the core was
 drawn:
 
