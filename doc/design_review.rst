@@ -302,7 +302,7 @@ run or test that covers it. Later cases found by reading the plan are added at t
      - The macro tac is listed beside its four drawn blocks in the models
        configuration and in the model bench's cells, each with its layout and
        extracted keys.
-     - CI run of 2a3f331: signoff's notes name only kit standard cells as
+     - CI runs of 2a3f331 and 8f2cd78: signoff's notes name only kit standard cells as
        simulated from their SPICE netlists, and no drawn block; each block
        bench's netlist holds that block's lean extraction
    * - 29
@@ -316,6 +316,6 @@ run or test that covers it. Later cases found by reading the plan are added at t
        again with the comp, rstmux and tac configurations in it.
      - one-conversion decks on the macro against the reltol 1e-4 reference,
        2026-12-21 (worst rundown move 0.122 ns, repeat difference 0.009 ns;
-       doc/simulation_accuracy.md); clean-clone CI runs of d722ead and 2a3f331
-       (19.3 and 31.9 min, 90.0 and 129.7 CPU-min on one machine at two speeds,
-       doc/verification.md, Run times)
+       doc/simulation_accuracy.md); clean-clone CI runs of d722ead, 2a3f331 and
+       8f2cd78 (19.3, 31.9 and 33.9 min, 90.0, 129.7 and 140.8 CPU-min on one
+       machine at three speeds; doc/verification.md, Run times)

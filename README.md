@@ -36,7 +36,7 @@ CAP when a branch turns on. The current devices are long-channel units.
 
 <!-- results table: written by `make readme` (onarampstretch/results_table.py) from the run's spec/table.md, spec/values.csv and report.json; not typed -->
 
-From the CI run of 2a3f331, 2026-12-21. Verdicts: onarampstretch SIGNOFF PASS, comp SIGNOFF PASS, core SIGNOFF PASS, gate SIGNOFF PASS, rstmux SIGNOFF PASS, tac SIGNOFF PASS.
+From the CI run of 8f2cd78, 2026-12-21. Verdicts: onarampstretch SIGNOFF PASS, comp SIGNOFF PASS, core SIGNOFF PASS, gate SIGNOFF PASS, rstmux SIGNOFF PASS, tac SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range over its cases | Cases | Status |
 |---|---|---|---|---|---|---|

@@ -159,7 +159,7 @@ and offset.
 
 <!-- results table: written by `make readme` (onarampstretch/results_table.py) from the run's spec/table.md, spec/values.csv and report.json; not typed -->
 
-From the CI run of 2a3f331, 2026-12-21. Verdicts: onarampstretch SIGNOFF PASS, comp SIGNOFF PASS, core SIGNOFF PASS, gate SIGNOFF PASS, rstmux SIGNOFF PASS, tac SIGNOFF PASS.
+From the CI run of 8f2cd78, 2026-12-21. Verdicts: onarampstretch SIGNOFF PASS, comp SIGNOFF PASS, core SIGNOFF PASS, gate SIGNOFF PASS, rstmux SIGNOFF PASS, tac SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range over its cases | Cases | Status |
 |---|---|---|---|---|---|---|
@@ -244,7 +244,7 @@ DNL and INL of 100000 uniform arrivals on the model at the slow corners.
 
 ![INL and DNL](plots/model_inl_dnl.png)
 
-The drawn core (151.4 by 166.9 um, core.area_um2 of 25,264 um2 in the CI run of 2a3f331)
+The drawn core (151.4 by 166.9 um, core.area_um2 of 25,264 um2 in the CI run of 8f2cd78)
 and the interval gate (73.1 by 10.3 um), both from `make layout` of that commit.
 
 ![Core layout](plots/core_layout.png)

@@ -27,8 +27,8 @@ either.
 
 signoff/core.toml, signoff/tac.toml and signoff/onarampstretch.toml plant faults as
 patches that signoff applies to a copy of the project (tests/faults/), and each must
-fail the row or check it names. In the CI run of 2a3f331 (2026-12-21) all five were
-caught:
+fail the row or check it names. In the CI runs of 2a3f331 and 8f2cd78 (2026-12-21)
+all five were caught, with the same figures:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
@@ -262,16 +262,18 @@ settings tried and the levers, with the commands that reproduce them.
 
 `make signoff` runs every configuration at once, each printing when it ends. The
 block and macro configurations end within minutes beside the models configuration,
-whose benches and faults set CI's wall time. Two clean-clone CI runs with the drawn
+whose benches and faults set CI's wall time. Three clean-clone CI runs with the drawn
 macro (`/usr/bin/time -v` around `.ci/run`, an empty HOME, nothing else running,
 2026-12-21) ran the same decks at very different speeds. The model bench's own
-cpu_minutes at tt, the same work in both, read 3.51 and 5.31, and the channel bench
-took 449 to 475 s a corner in the first and 613 to 638 s in the second.
+cpu_minutes at tt, the same work in all three, read 3.51, 5.31 and 6.13, and the
+channel bench took 449 to 475 s a corner in the first, 613 to 638 s in the second and
+716 to 756 s in the third.
 
 | Run | Time | Where it was read |
 |---|---|---|
 | CI run of d722ead, whole (reset_recovery missed, every check run) | 19.3 min wall, 90.0 CPU-min | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME |
 | CI run of 2a3f331, whole (SIGNOFF PASS on all six configurations) | 31.9 min wall, 129.7 CPU-min | the same |
+| CI run of 8f2cd78, whole (SIGNOFF PASS on all six, every figure equal to 2a3f331's but the macro's capture offset, whose bench had gone to seven halvings) | 33.9 min wall, 140.8 CPU-min; benches 1301 s, faults 656 s, model bench 5.93 to 6.57 CPU-min a corner, recovery 676 s | the same |
 | their comp.toml and rstmux.toml; core.toml; gate.toml; tac.toml | verdicts 1.8 to 2.0; 3.1 to 3.2; 4.1 to 4.2; 5.7 to 6.5 min after the controller's build | file times of the runs |
 | their onarampstretch.toml benches, and its faults | 737 and 1110 s; 340 and 726 s | report.json |
 | channel bench, each corner | 449 to 475 s and 613 to 638 s on one thread | run.sp and run.log times |
@@ -290,10 +292,11 @@ took 449 to 475 s a corner in the first and 613 to 638 s in the second.
 | model command, fresh clone, both slow corners | 3.75 min wall, 6.8 CPU-min, builds included | `/usr/bin/time` around `python -m onarampstretch.model --corner ss --events 100000 --jobs 2`, 2026-12-20, before the macro |
 | one conversion on the macro, chosen setting and reference | 30 s and 237 s | doc/simulation_accuracy.md, Settings on the drawn macro |
 
-The slow run met the CPU aim of 130 by 0.3 CPU-minutes and missed the wall-time aim
-of 27 minutes, so ci_wall_time stays on signoff/pending. After it, the macro's capture
-bench went from nine halvings and two CHG-width runs to seven halvings (seven
-transients of the whole macro in place of eleven). The critical path is the models
+After the second run the macro's capture bench went from nine halvings and two
+CHG-width runs to seven halvings (seven transients of the whole macro in place of
+eleven). The third run, on the slowest day, missed both the wall-time aim of 27
+minutes and the CPU budget of 130 CPU-minutes, which the first met with room (19.3
+minutes, 90.0 CPU-minutes); ci_wall_time and ci_cpu_time stand on signoff/pending. The critical path is the models
 configuration: the channel's and the model bench's corners, the recovery bench, then
 the model-row fault's two rounds of two model-bench runs. A two-core machine needs
 about half the CPU-minutes in wall time, about an hour, inside CI's two hours.
