@@ -525,11 +525,7 @@ def build():
     pin(sheet, "met3", "VDDA", vdda_x[0], 0.0, vdda_x[1], height)
     pin(sheet, "met3", "VSS", vss_x[0], 0.0, vss_x[1], height)
 
-    problems = sheet.conflicts()
-    for layer, net_a, a, net_b, b in problems:
-        print(f"comp: {net_a} {a} too close to {net_b} {b} on {layer}")
-    if problems:
-        sys.exit(f"comp: {len(problems)} wiring conflicts")
+    geo.stop_on_conflicts("comp", sheet.conflicts())
 
     geo.collect_cells(library, top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

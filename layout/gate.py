@@ -166,11 +166,7 @@ def main():
     for net, y0, y1 in (("VSS", -0.24, 0.24), ("VDDD", ROW_HEIGHT - 0.24, ROW_HEIGHT + 0.24)):
         draw.label("met1", net, 0.0, y0, 0.5, y1)
 
-    problems = draw.conflicts()
-    for layer, net_a, a, net_b, b in problems:
-        print(f"gate: {net_a} {a} too close to {net_b} {b} on {layer}")
-    if problems:
-        sys.exit(f"gate: {len(problems)} wiring conflicts")
+    geometry.stop_on_conflicts("gate", draw.conflicts())
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUTPUT))
     height = max(tracks.values()) + M3W / 2

@@ -483,6 +483,14 @@ def center(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
+def stop_on_conflicts(block, problems):
+    """Prints each (layer, net, box, other net, other box) wiring conflict and stops if any."""
+    for layer, net, a, other, b in problems:
+        print(f"{block}: {net} {a} too close to {other} {b} on {layer}")
+    if problems:
+        sys.exit(f"{block}: {len(problems)} wiring conflicts")
+
+
 def collect_cells(library, top):
     """Adds every cell that `top` references (recursively) to the library once."""
     seen = {cell.name for cell in library.cells}

@@ -412,11 +412,7 @@ def build():
     missing = [net for net in PORTS if net not in labelled]
     if missing:
         sys.exit(f"rstmux: ports without a label: {' '.join(missing)}")
-    problems = drawing.conflicts()
-    for layer, net, a, other, b in problems:
-        print(f"rstmux: {net} {a} too close to {other} {b} on {layer}")
-    if problems:
-        sys.exit(f"rstmux: {len(problems)} wiring conflicts")
+    geo.stop_on_conflicts("rstmux", drawing.conflicts())
     geo.collect_cells(library, top)
     (x0, y0), (x1, y1) = top.bounding_box()
     if (round(x0, 3), round(y0, 3)) != (0, 0) or x1 > width + 1e-6 or y1 > height + 1e-6:

@@ -572,11 +572,7 @@ def main():
     steer.route_devices()
     steer.route_logic()
     steer.supplies()
-    problems = steer.draw.conflicts()
-    for layer, net_a, a, net_b, b in problems:
-        print(f"steer: {net_a} {a} too close to {net_b} {b} on {layer}")
-    if problems:
-        sys.exit(f"steer: {len(problems)} wiring conflicts")
+    geometry.stop_on_conflicts("steer", steer.draw.conflicts())
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     steer.library.write_gds(str(OUTPUT))
     print(f"steer: wrote {OUTPUT.relative_to(ROOT)}")
