@@ -9,7 +9,7 @@ MC_SAMPLES := 8
 JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout lean plots core logic typ corners mc tester tables test pytest signoff results readme pins clean
+.PHONY: all rtl layout lean plots core logic typ corners mc tester settling tables test pytest signoff results readme pins clean
 
 all: rtl layout lean
 
@@ -116,6 +116,13 @@ build/model/tt/spec/model/tt/model_params.json: build/lean/core.spice build/lean
 tester: rtl lean $(MODEL_PARAMS)
 	$(SIGNOFF) sim tester/tester.toml tester --corner tt --at batch=0,1,2,3,4,5 -j $(JOBS) --out build/sim/tester_tt
 	$(PYTHON) -m onarampstretch.tester build/sim/tester_tt --model-params $(MODEL_PARAMS)
+
+# bias settling outside CI: the charge and rundown currents after a 10 ns power-up ramp and
+# after each TEST edge at every corner, then after a 1 us ramp and with TEST high at tt
+settling: rtl lean
+	$(SIGNOFF) sim settling/settling.toml powerup test_edge --corner $(CORNERS) -j $(JOBS) --out build/sim/settling
+	$(SIGNOFF) sim settling/settling.toml powerup --corner tt --at ramp=1u --out build/sim/settling_ramp
+	$(SIGNOFF) sim settling/settling.toml powerup --corner tt --at test_mode=1 --out build/sim/settling_test_mode
 
 tables:
 	$(PYTHON) -m onarampstretch.device_tables
