@@ -7,7 +7,7 @@ XMSW CAP RST VREF VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 
 * follower, biased only in test mode
 XMF VDDA CAP fol VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ native, VGS near 0.1 V lets it follow CAP down to 0.45 V
-XMFS fol TEST fsink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ bias off while TEST is low, VBN stays untouched
+XMFS fol TEST fsink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sink off while TEST is low, with MFB1 and MFB2 in triode at 0 V drain, so each TEST edge kicks VBN through their gate-drain charge
 XMFB1 fsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ rundown unit copy
 XMFB2 fsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ rundown unit copy, 6.25 uA in all
 

@@ -319,3 +319,9 @@ run or test that covers it. Later cases found by reading the plan are added at t
        doc/simulation_accuracy.md); clean-clone CI runs of d722ead, 2a3f331 and
        8f2cd78 (19.3, 31.9 and 33.9 min, 90.0, 129.7 and 140.8 CPU-min on one
        machine at three speeds; doc/verification.md, Run times)
+   * - 30
+     - Every bench started from the operating point, so no document gave the
+       bias's settling after power-up or a TEST edge.
+     - medium
+     - Datasheet waits before the first conversion and after TEST changes.
+     - make settling, 2026-12-21 (verification records, Bias settling)

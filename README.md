@@ -127,8 +127,11 @@ that CAP runs straight up from the plate through the reset switch into the
 comparator, away from CHG, RUN, CLK and START, and VDDA and VSS rings round it all.
 The macro's LEF comes from Magic, and the datasheet lists its pins.
 
-No block is self-biased: every bias derives from IREF, so no start-up bench is
-needed. A1, the regulation amplifier of the charge source, is the only feedback
+No block is self-biased: every bias derives from IREF, so nothing can stick at
+start-up. The bias still takes microseconds to settle after power-up, and each TEST
+edge moves it, so the channel does not convert correctly at once: the datasheet's
+Operating conditions give the wait before the first conversion and after TEST
+changes. A1, the regulation amplifier of the charge source, is the only feedback
 amplifier, and the loop bench gives its stability.
 
 The model (onarampstretch/model.py) follows the plan's equations: the charge is the
@@ -152,6 +155,7 @@ everything that failed is on signoff/pending.
     make mc        # the same at typical over eight fixed-seed mismatch samples, with each sample's codes, step and error
     make core      # draws the core, runs `signoff run signoff/core.toml`, reruns the core's benches at every corner
     make tester    # the production procedure in test mode on transistors, then the code density on the model
+    make settling  # the charge and rundown currents after power-up and after each TEST edge, at the four corners
     make flow      # the controller through the kit's stock OpenROAD flow: violations, slack and power
     make plots     # the datasheet's plots, from the signoff run named by RUN
     make lean      # the layouts, Magic's extraction and the lean netlists that every bench simulates
@@ -186,7 +190,7 @@ default). `make test` is what CI runs (`.ci/run`).
 | layout/ | geometry.py, shared by the drawing scripts of the core (core.py, steer.py), the gate (gate.py), rstmux (rstmux.py) and comp (comp.py); tac.py, which assembles the macro, and lef.tcl, which writes its LEF through Magic; plot.py for the layout pictures, and magic.toml, which gives Magic's own extraction to the lean netlists |
 | flow/ | the controller's ORFS configuration, constraints, activity testbench and the flow script |
 | signoff/ | the sign-off configurations (onarampstretch.toml; core.toml, gate.toml, rstmux.toml and comp.toml for the drawn blocks; tac.toml for the macro), the locked limits and the pending list |
-| crossed/, tester/, accuracy/ | configurations run outside CI: the crossed corners, the production procedure and the one-conversion decks that chose the whole-channel tolerances |
+| crossed/, tester/, settling/, accuracy/ | configurations run outside CI: the crossed corners, the production procedure, the bias settling after power-up and TEST edges, and the one-conversion decks that chose the whole-channel tolerances |
 | tests/ | pytest files, their cases, the controller's Icarus bench and the planted faults |
 | doc/ | datasheet, verification records, design review table, design failures, crossed corners, simulation settings, device tables and plots |
 

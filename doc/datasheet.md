@@ -47,7 +47,7 @@ and CMP.
 | CLK | in | 250 MHz clock |
 | PHOTON | in | photon edge, rising |
 | RST_N | in | asynchronous reset, active low |
-| TEST | in | test mode, taken at the next RESET state |
+| TEST | in | test mode, taken at the next RESET state; each edge moves the rundown bias (TEST edge to a used conversion, Operating conditions) |
 | TSTART | in | the tester's start edge in test mode; CAP is held while it stays high |
 | CODE[6:0] | out | raw count |
 | VALID | out | one-cycle strobe of a new code |
@@ -105,6 +105,8 @@ tac is 166.91 by 193.13 um (32,236 um2).
 | VREF decoupling, pin to VSS | | 20 | | pF |
 | CLK frequency | | 250 | | MHz |
 | Photon rate | | | 1 | MS/s (for the power figure) |
+| Power-up to the first conversion | 3 | | | us |
+| TEST edge to a used conversion | 1 | | | us |
 
 Every bench drives VREF this way: a 0.5 V source behind 100 ohm, with 20 pF from
 the pin to VSS. Each reset shares CAP's charge with that capacitor, which then
@@ -112,6 +114,15 @@ recovers through the source with a time constant of about 2.2 ns. Behind 200 ohm
 (4.3 ns) CAP took 15.6 to 16.8 ns (reset bench at the four corners, 2026-12-20) to settle from the end of a normal rundown, past
 the four RESET cycles, so a reference with a higher impedance or more decoupling
 settles more slowly than the figures below.
+
+The bias needs time to come up. No node can stick, because every bias derives
+from IREF, but VBNC's decoupling charges from a 1.56 uA source, LEG's large gate
+follows only once VBNC is up, and A1 slews VGK down from VDDA. Power-up to the first
+conversion counts from VDDA, VDDD, VREF and IREF reaching their final values. A
+conversion started earlier can end in OVF or give a wrong code, so RST_N should be
+held low for that time, or the first codes discarded. The wait is about twice the
+longest settling of the current ratio in the bias settling runs (verification
+records, Bias settling).
 
 The four corners of every result below are tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C, low MIM), ss_hot (1.71 V, 85 C, low MIM) and ff_hot (1.89 V, 85 C, high MIM).
@@ -154,6 +165,13 @@ cycle on. `make tester` plays the production procedure on transistors: two known
 TSTART delays give gain and offset, TDO is compared with CODE, a short code-density
 run follows on transistors, and the full one on the model with the measured gain
 and offset.
+
+The TEST pin also switches the test follower's current sink in and out, and the
+sink's devices hang on VBN, so each edge of the pin moves the rundown bias,
+whatever mode the controller is in. The charge-to-rundown ratio is then off by more
+than 0.1 LSB for some hundreds of nanoseconds. A conversion whose code is used must
+start at least the TEST wait of Operating conditions after TEST rises or falls. A
+tester that holds TEST high from power-up needs only the power-up wait.
 
 ## Results
 

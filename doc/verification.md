@@ -2,7 +2,8 @@
 
 The README's results table is the sign-off of one CI run. This document keeps what
 that table does not: the planted faults, the figures that sit close to their limits,
-the runs made outside CI (mismatch, the production test, the crossed corners), the
+the runs made outside CI (mismatch, the production test, the bias settling, the
+crossed corners), the
 layout and its extraction, the whole-channel simulation settings and the run times.
 Each figure names the run that made it.
 
@@ -132,6 +133,58 @@ The earlier run of this procedure (2026-12-20, on an earlier gate layout and a
 charge tolerance of 1e-13) read 129.0 ps a code and a worst calibrated error of
 0.70 LSB on the short code density; that tolerance moved single rundowns by up to
 2.8 ns, which this run no longer carries.
+
+## Bias settling
+
+Every bench but these starts from the DC operating point, so none of them shows how
+long the bias takes to come up after power-up or to recover from a TEST edge.
+`make settling` (settling/settling.toml, outside CI) measures both on the core,
+rstmux and comp, each as its own lean netlist, with no gate or controller. The decks
+hold two copies of the three blocks, each wired on its own VBN as the macro wires
+them. One copy has CHG high and the other RUN high, and each CAP is held at 0.75 V
+through an ammeter, so the charge and rundown currents are read on one time base. A
+figure is the last time the charge-to-rundown ratio leaves a band of 0.3 % (0.1 LSB)
+about its settled value, or a current a band of 1 %. The settled value is the one at
+the end of the run, and a deck prints no figure unless the ratio moved by less than
+0.03 % over its last microsecond. The decks integrate with Gear's method, because
+under the trapezoidal rule the ammeters rang by 30 uA from one time point to the next
+after a TEST edge.
+
+In the power-up deck VDDA, VDDD, VREF (behind 100 ohm and 20 pF), IREF and the held
+CAP ramp from 0 in 10 ns, the transient starts from that all-zero state, and the
+times count from the end of the ramp. In the TEST deck TEST rises through a kit
+buffer 100 ns after the operating point in normal mode, stays high for 3 us and
+falls, and the run goes on for 3 us more. The ratio's excursion is taken from 10 ns
+after each edge, past the edge's own switching, and the VBN kick is the peak of VBN
+after TEST rises.
+
+The run of 2026-12-21 (18:17 to 18:19 UTC, `make settling` at commit c0fd1dc,
+build/sim/settling, eight runs at a time on eight cores):
+
+| Corner | Power-up: ratio within 0.3 % (us) | Charge within 1 % (us) | Rundown within 1 % (us) |
+|---|---|---|---|
+| tt | 1.543 | 1.449 | 1.179 |
+| ss_cold | 1.559 | 1.466 | 1.195 |
+| ss_hot | 1.560 | 1.458 | 1.136 |
+| ff_hot | 1.525 | 1.423 | 1.157 |
+
+| Corner | TEST rise: ratio within 0.3 % (ns) | TEST fall (ns) | Excursion, rise / fall | VBN kick (mV) |
+|---|---|---|---|---|
+| tt | 438 | 446 | 14.4 % / 17.1 % | 12.4 |
+| ss_cold | 395 | 401 | 13.5 % / 16.8 % | 11.5 |
+| ss_hot | 429 | 433 | 9.6 % / 16.0 % | 12.1 |
+| ff_hot | 497 | 503 | 10.7 % / 16.9 % | 12.7 |
+
+The same command then ran the power-up deck twice at tt: with a 1 us ramp the ratio
+settled 1.018 us after the ramp's end, and with TEST held high from power-up
+1.536 us after it. The settled ratio is 32.02 to 32.03 at every corner in both
+decks, equal in normal and test mode, and after TEST falls the ratio returns to
+within 0.03 % of its operating point in normal mode.
+
+The datasheet's waits after power-up and after a TEST edge are about twice the worst
+of these times. What these runs leave out: mismatch, the crossed corners, the
+macro's wires between the blocks, and conversions, because the decks read currents
+and not codes.
 
 ## Crossed corners
 
