@@ -328,6 +328,7 @@ channel bench took 449 to 475 s a corner in the first, 613 to 638 s in the secon
 | CI run of 2a3f331, whole (SIGNOFF PASS on all six configurations) | 31.9 min wall, 129.7 CPU-min | the same |
 | CI run of bae78eb, whole (SIGNOFF PASS on all six; the layout scripts' conflict report shared, GDS unchanged) | 30.2 min wall, 124.3 CPU-min; model bench at tt 5.23 CPU-min | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME |
 | CI run of 8f2cd78, whole (SIGNOFF PASS on all six, every figure equal to 2a3f331's but the macro's capture offset, whose bench had gone to seven halvings) | 33.9 min wall, 140.8 CPU-min; benches 1301 s, faults 656 s, model bench 5.93 to 6.57 CPU-min a corner, recovery 676 s | the same |
+| CI run of 0dc3a49, whole (SIGNOFF PASS on all six; circuits as in bae78eb, with the bias settling decks outside CI) | 15.6 min wall, 67.5 CPU-min; model bench 2.31 to 2.70 CPU-min a corner, 2.70 at tt | `/usr/bin/time -v` around `.ci/run`, clean clone, empty HOME, 2026-12-21 |
 | their comp.toml and rstmux.toml; core.toml; gate.toml; tac.toml | verdicts 1.8 to 2.0; 3.1 to 3.2; 4.1 to 4.2; 5.7 to 6.5 min after the controller's build | file times of the runs |
 | their onarampstretch.toml benches, and its faults | 737 and 1110 s; 340 and 726 s | report.json |
 | channel bench, each corner | 449 to 475 s and 613 to 638 s on one thread | run.sp and run.log times |
