@@ -121,8 +121,8 @@ follows only once VBNC is up, and A1 slews VGK down from VDDA. Power-up to the f
 conversion counts from VDDA, VDDD, VREF and IREF reaching their final values. A
 conversion started earlier can end in OVF or give a wrong code, so RST_N should be
 held low for that time, or the first codes discarded. The wait is about twice the
-longest settling of the current ratio in the bias settling runs (verification
-records, Bias settling).
+longest settling of the current ratio at the four corners (`make settling`, run of
+2026-12-21 at commit c0fd1dc; verification records, Bias settling).
 
 The four corners of every result below are tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C, low MIM), ss_hot (1.71 V, 85 C, low MIM) and ff_hot (1.89 V, 85 C, high MIM).
@@ -169,8 +169,9 @@ and offset.
 The TEST pin also switches the test follower's current sink in and out, and the
 sink's devices hang on VBN, so each edge of the pin moves the rundown bias,
 whatever mode the controller is in. The charge-to-rundown ratio is then off by more
-than 0.1 LSB for some hundreds of nanoseconds. A conversion whose code is used must
-start at least the TEST wait of Operating conditions after TEST rises or falls. A
+than 0.1 LSB for up to about half a microsecond (the same run). A conversion whose
+code is used must start at least the TEST wait of Operating conditions after TEST
+rises or falls, which is about twice that. A
 tester that holds TEST high from power-up needs only the power-up wait.
 
 ## Results

@@ -395,3 +395,14 @@ macro, the run of 2026-12-21 applied the macro's measured gain and offset (7.917
 codes/ns, 0.815 codes) to a model built on the schematic comparator and read a
 calibrated error of 0.83 LSB. The parameter file now depends on every lean netlist
 and is rebuilt when one changes. A fresh clone never had the stale file.
+
+## The settling deck's ammeters rang under the trapezoidal rule
+
+The first TEST-edge deck read a charge-to-rundown ratio of 3.3 and then -5.1 in test
+mode, against 32.0 in normal mode, and never settled. The ammeter between rstmux's
+CAP port and the held CAP showed 30 uA that flipped sign at every time point from the
+TEST edge on, while every node voltage was steady and an operating point with TEST
+high showed under 1 pA. A capacitor between two nodes held by sources rings without
+damping under the trapezoidal rule, and only the source currents show it. The
+settling decks now integrate with Gear's method, and the same edge reads a settled
+ratio of 32.03 in both modes.
