@@ -146,9 +146,8 @@ through an ammeter, so the charge and rundown currents are read on one time base
 figure is the last time the charge-to-rundown ratio leaves a band of 0.3 % (0.1 LSB)
 about its settled value, or a current a band of 1 %. The settled value is the one at
 the end of the run, and a deck prints no figure unless the ratio moved by less than
-0.03 % over its last microsecond. The decks integrate with Gear's method, because
-under the trapezoidal rule the ammeters rang by 30 uA from one time point to the next
-after a TEST edge.
+0.03 % over its last microsecond. The decks integrate with Gear's method (design
+failures, "The settling deck's ammeters rang under the trapezoidal rule").
 
 In the power-up deck VDDA, VDDD, VREF (behind 100 ohm and 20 pF), IREF and the held
 CAP ramp from 0 in 10 ns, the transient starts from that all-zero state, and the
